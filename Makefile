@@ -11,6 +11,15 @@ SEGMENTS := $(shell $(PYTHON) -c "print(','.join('t%d' % i for i in range(15)))"
 
 all: decoder results
 
+# PYTHON PACKAGES
+# One pinned list, also installed by .ci/run.
+PACKAGES := build/.packages
+
+$(PACKAGES): requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
 CONFIGS := $(filter-out %.limits.toml signoff/dev%,$(wildcard signoff/*.toml))
 
 # DECODER
@@ -43,16 +52,16 @@ logic: build/fine_decoder.json
 
 # RESULTS AT TYPICAL
 # Start-up and code sweeps through signoff sim; writes doc/sweep_typ.csv and two plots.
-results: decoder
+results: decoder $(PACKAGES)
 	$(PYTHON) tools/sweep.py
 
 # TRANSIENT STEP
 # Every oscillator bench at typical with its maximum step halved; writes doc/step_check.csv.
-step-check: decoder
+step-check: decoder $(PACKAGES)
 	$(PYTHON) tools/step_check.py
 
 # CHECKS
-test: decoder
+test: decoder $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 	@echo "signoff/pending:" && cat signoff/pending
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
