@@ -7,7 +7,7 @@ export TMPDIR := /tmp
 
 SEGMENTS := $(shell $(PYTHON) -c "print(','.join('t%d' % i for i in range(15)))")
 
-.PHONY: all decoder logic results step-check test clean
+.PHONY: all decoder logic layout layout-png results step-check test clean
 
 all: decoder results
 
@@ -41,6 +41,16 @@ logic: build/fine_decoder.json
 	@vvp -n build/logic/gates.vvp > build/logic/gates.log
 	@grep -h -E '^(failures|x_outputs) = [0-9]+$$' build/logic/rtl.log build/logic/gates.log
 
+# LAYOUT
+# The fine array from the kit's PCells and its inverter cell, through KLayout's Python module.
+# It is redrawn on every call, which takes about a second.
+layout:
+	@test -n "$(PYTHON_EXE)" || { echo "layout: PYTHON_EXE must name a Python with the klayout module" >&2; exit 1; }
+	$(PYTHON_EXE) layout/fine_array.py build/gds/fine_array.gds
+
+layout-png: layout
+	$(PYTHON_EXE) layout/fine_array.py build/gds/fine_array.gds --png doc/fine_array.png
+
 # RESULTS AT TYPICAL
 # Start-up and code sweeps through signoff sim; writes doc/sweep_typ.csv and two plots.
 results: decoder
@@ -52,7 +62,7 @@ step-check: decoder
 	$(PYTHON) tools/step_check.py
 
 # CHECKS
-test: decoder
+test: decoder layout
 	$(PYTHON) -m pytest -q tests
 	@echo "signoff/pending:" && cat signoff/pending
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -284,27 +284,4 @@ xn_b1_0 row_b1 bn row_b1 vss sg13_lv_nmos w=0.2u l=0.2u
 xn_b1_1 row_b1 bn row_b1 vss sg13_lv_nmos w=0.2u l=0.2u
 xn_b0_0 row_b0 bn row_b0 vss sg13_lv_nmos w=0.2u l=0.2u
 
-* ESTIMATED WIRE LOADS
-* bank node spine across the array, per side
-cw_bp bp vss 8f
-cw_bn bn vss 8f
-* driver rows, 16 units each for a segment
-cw_t0 row_t0 vss 2f
-cw_t1 row_t1 vss 2f
-cw_t2 row_t2 vss 2f
-cw_t3 row_t3 vss 2f
-cw_t4 row_t4 vss 2f
-cw_t5 row_t5 vss 2f
-cw_t6 row_t6 vss 2f
-cw_t7 row_t7 vss 2f
-cw_t8 row_t8 vss 2f
-cw_t9 row_t9 vss 2f
-cw_t10 row_t10 vss 2f
-cw_t11 row_t11 vss 2f
-cw_t12 row_t12 vss 2f
-cw_t13 row_t13 vss 2f
-cw_t14 row_t14 vss 2f
-cw_b2 row_b2 vss 1f
-cw_b1 row_b1 vss 0.6f
-cw_b0 row_b0 vss 0.4f
 .ends fine_array
