@@ -36,9 +36,6 @@ FINGER_SIDE = {0: "p", 1: "n", 2: "n", 3: "p"}    # column pair -> side of its f
 
 # RING AND CHANNELS
 RING_X = -2.22                       # centre of the left tap strip
-RING_Y = 24.71                       # tap strips at CENTRE_Y +- RING_Y
-SPINE_Y = 25.51                      # bank node spines at CENTRE_Y +- SPINE_Y
-VDD_Y = CENTRE_Y + 27.5
 TRACK_X, TRACK_PITCH = -3.0, 0.5     # first link track left of the ring
 CELL_X = -8.6                        # left driver column
 CELL_HEIGHT = 3.78
@@ -64,6 +61,11 @@ def group_of(row):
 
 def pattern_of(row):
     return BINARY_ROWS.get(row, SEGMENT_ROW) if abs(row) <= ROWS else "." * 8
+
+
+RING_Y = (ROWS + 1) * PITCH_Y + 0.95    # tap strips at CENTRE_Y +- RING_Y
+SPINE_Y = RING_Y + 0.8                  # bank node spines at CENTRE_Y +- SPINE_Y
+VDD_Y = CENTRE_Y + SPINE_Y + 2.0
 
 
 def pads_down(row):
@@ -98,7 +100,7 @@ class Drawing:
 
 def draw_units(draw, unit):
     """Places every unit with its gate contact; returns finger vias, row wire spans and wire bands."""
-    vias = {pair: [] for pair in FINGER_SIDE}
+    vias = {pair: set() for pair in FINGER_SIDE}
     spans, bands, gates = {}, {}, {}
     for row in range(-ROWS - 1, ROWS + 2):
         y0 = row * PITCH_Y
@@ -114,8 +116,12 @@ def draw_units(draw, unit):
             x = column_x(column)
             side = slots[column + 1]
             draw.cell.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(db.DVector(x, y0))))
-            draw.box(GATPOLY, x + 0.32, at(-0.42), x + 0.62, at(-0.12))
-            draw.box(CONT, x + 0.39, at(-0.35), x + 0.55, at(-0.19))
+            gate_x = x + 0.47
+            pair = column // 2
+            direct = side != "." and FINGER_SIDE[pair] == side
+            if not direct:
+                draw.box(GATPOLY, x + 0.32, at(-0.42), x + 0.62, at(-0.12))
+                draw.box(CONT, x + 0.39, at(-0.35), x + 0.55, at(-0.19))
 
             # DUMMY
             # Gate, source and drain are joined on the contact side and run sideways to the ring.
@@ -136,15 +142,8 @@ def draw_units(draw, unit):
             draw.box(METAL1, x + 0.71, at(0.02), x + 0.87, at(0.72))
             span = spans.setdefault(row, [x + 0.07, x + 0.87])
             span[0], span[1] = min(span[0], x + 0.07), max(span[1], x + 0.87)
-
-            gate_x = x + 0.47
-            pair = column // 2
-            if FINGER_SIDE[pair] == side:
-                fx = finger_x(pair)
-                x1, x2 = min(x + 0.34, fx - 0.145), max(x + 0.60, fx + 0.145)
-                draw.box(METAL1, x1, at(-0.38), x2, at(-0.16))
-                vias[pair].append((VIA1, at(-0.27)))
-                gates[row, column] = (side, x1, x2, at(-0.27))
+            if direct:
+                gates[row, column] = (side, x, at)
                 continue
 
             # A unit on the other side's columns reaches its own nearest finger on Metal3.
@@ -155,18 +154,33 @@ def draw_units(draw, unit):
             draw.box(METAL2, x + 0.32, at(-0.52), x + 0.62, at(-0.02))
             draw.via(VIA2, gate_x, at(-0.27))
             draw.box(METAL3, min(gate_x, fx) - 0.145, at(-0.37), max(gate_x, fx) + 0.145, at(-0.17))
-            vias[pair].append((VIA2, at(-0.27)))
+            vias[pair].add((VIA2, at(-0.27)))
 
         for start, end in dummy_runs(slots):
             assert start == -1 or end == 8, "dummy run in row %d reaches no ring" % row
 
-    # FACING GATE CONTACTS
-    # Where two facing units of one side share a column, their stubs are joined into one
-    # wider bar, which has less edge to the substrate than two.
-    for (row, column), (side, x1, x2, y) in gates.items():
-        other = gates.get((row + 1, column))
-        if other and other[0] == side and not pads_down(row) and pads_down(row + 1):
-            draw.box(METAL1, max(x1, other[1]), y, min(x2, other[2]), other[3])
+    # GATE STUBS
+    # Facing units of one side share one gate contact in the middle of their gap, on a poly
+    # bridge between the two gates, so the bar to the finger stays clear of both rows'
+    # source and drain contacts. A unit without such a partner has its own contact and stub.
+    for (row, column), (side, x, at) in gates.items():
+        pair = column // 2
+        fx = finger_x(pair)
+        x1, x2 = min(x + 0.34, fx - 0.145), max(x + 0.60, fx + 0.145)
+        partner_row = row - 1 if pads_down(row) else row + 1
+        partner = gates.get((partner_row, column))
+        if partner and partner[0] == side and pads_down(partner_row) != pads_down(row):
+            middle = ((row + partner_row) * PITCH_Y + 0.30) / 2
+            draw.box(GATPOLY, x + 0.37, at(0.0), x + 0.57, middle)
+            draw.box(GATPOLY, x + 0.32, middle - 0.15, x + 0.62, middle + 0.15)
+            draw.box(CONT, x + 0.39, middle - 0.08, x + 0.55, middle + 0.08)
+            draw.box(METAL1, x1, middle - 0.11, x2, middle + 0.11)
+            vias[pair].add((VIA1, round(middle, 4)))
+        else:
+            draw.box(GATPOLY, x + 0.32, at(-0.42), x + 0.62, at(-0.12))
+            draw.box(CONT, x + 0.39, at(-0.35), x + 0.55, at(-0.19))
+            draw.box(METAL1, x1, at(-0.38), x2, at(-0.16))
+            vias[pair].add((VIA1, round(at(-0.27), 4)))
     return vias, spans, bands
 
 
