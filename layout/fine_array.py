@@ -9,8 +9,7 @@ sys.path += [
 ]
 
 import klayout.db as db
-import pya  # noqa: F401  (the kit's PCell library expects it)
-import sg13g2_pycell_lib  # noqa: F401
+import sg13g2_pycell_lib  # noqa: F401  (registers the SG13_dev PCells)
 
 STDCELL_GDS = os.path.join(PDK, "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
 LAYER_PROPERTIES = os.path.join(PDK, "libs.tech/klayout/tech/sg13g2.lyp")
@@ -21,7 +20,7 @@ TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
 
 # GRID
 PITCH_X = 1.5            # leaves 0.2 um of Metal1 space beside a finger via
-SIDE_GAP = 1.5          # between the p and n column pairs, to keep bp and bn apart
+SIDE_GAP = 1.5           # between the p and n column pairs, to keep bp and bn apart
 PITCH_Y = 1.32
 ROWS = 17                # active rows -17..17, dummy rows at +-18
 CENTRE_Y = 0.15          # middle of row 0's channel
@@ -99,7 +98,6 @@ class Drawing:
 
 
 def draw_units(draw, unit):
-    """Places every unit with its gate contact; returns finger vias, row wire spans and wire bands."""
     vias = {pair: set() for pair in FINGER_SIDE}
     spans, bands, gates = {}, {}, {}
     for row in range(-ROWS - 1, ROWS + 2):
@@ -197,7 +195,7 @@ def dummy_runs(slots):
     return runs
 
 
-def draw_bank_nodes(draw, vias, shields):
+def draw_bank_nodes(draw, vias):
     # bp comes in from the top and bn from the bottom, so the two spines stay apart.
     for side, port, sign in (("p", "bp", 1), ("n", "bn", -1)):
         spine = CENTRE_Y + sign * SPINE_Y
@@ -215,12 +213,11 @@ def draw_bank_nodes(draw, vias, shields):
 
     # SHIELDS
     # vss lines between the p and n fingers take most of their mutual capacitance.
-    if shields:
-        middle = (column_x(1) + 0.94 + column_x(2)) / 2
-        for x in (middle, mirror(middle)):
-            draw.box(METAL2, x - 0.1, CENTRE_Y - RING_Y - 0.145, x + 0.1, CENTRE_Y + RING_Y + 0.145)
-            for y in (CENTRE_Y - RING_Y, CENTRE_Y + RING_Y):
-                draw.via(VIA1, x, y)
+    middle = (column_x(1) + 0.94 + column_x(2)) / 2
+    for x in (middle, mirror(middle)):
+        draw.box(METAL2, x - 0.1, CENTRE_Y - RING_Y - 0.145, x + 0.1, CENTRE_Y + RING_Y + 0.145)
+        for y in (CENTRE_Y - RING_Y, CENTRE_Y + RING_Y):
+            draw.via(VIA1, x, y)
 
 
 def draw_ring(draw, cuts):
@@ -256,7 +253,6 @@ def draw_ring(draw, cuts):
 
 
 def draw_drivers(draw, inverter, spans, bands):
-    """Driver columns on both sides, link tracks, row wires and supply straps."""
     cuts = []
     ks = {"left": sorted(k for k in range(ROWS + 1) if k % 2 == 0),
           "right": sorted(k for k in range(ROWS + 1) if k % 2 == 1)}
@@ -323,7 +319,7 @@ def draw_drivers(draw, inverter, spans, bands):
     return cuts
 
 
-def build(shields=True):
+def build():
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("fine_array")
@@ -334,7 +330,7 @@ def build(shields=True):
     inverter = layout.cell("sg13g2_inv_1")
 
     vias, spans, bands = draw_units(draw, unit)
-    draw_bank_nodes(draw, vias, shields)
+    draw_bank_nodes(draw, vias)
     cuts = draw_drivers(draw, inverter, spans, bands)
     draw_ring(draw, cuts)
 
@@ -360,9 +356,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("gds")
     parser.add_argument("--png", help="also write a picture of the layout")
-    parser.add_argument("--no-shields", action="store_true")
     arguments = parser.parse_args()
-    layout = build(not arguments.no_shields)
+    layout = build()
     os.makedirs(os.path.dirname(arguments.gds) or ".", exist_ok=True)
     options = db.SaveLayoutOptions()
     options.write_context_info = False
