@@ -111,7 +111,7 @@ layout/fine_array.py draws the fine array in KLayout from the kit's `nmos` PCell
 
 - The units sit on a grid of 8 columns and 35 rows inside a ring of dummy units and a substrate tap ring on vss. Every dummy has its gate, source and drain on vss, and LVS drops them as shorted dummies.
 - Each group's units lie on straight rows, one row at +r and one at -r, and row -r is row r turned through 180 degrees. Every segment and every binary group is therefore centred on the array. b0 has one unit a side, so its two units take the middle columns of row 0.
-- Segment rows read p p n n n n p p, so both sides have their centroid on the same column and see the same gradient.
+- Segment rows read p p n n n n p p, so both sides have their centroid on the array's centre line and see the same gradient.
 - Each side's gates run on two Metal2 fingers from its own spine, bp from the top and bn from the bottom. A 1.5 um gap with a vss Metal2 line in it separates the p and n columns.
 - Apart from rows 0 and 1, rows face each other gate side to gate side, so that bank node metal does not run beside the row wire of the next row. Facing units of one side share one gate contact on a poly bridge across their gap.
 - Nine inverters stand on each side of the array, and each group's rows meet its inverter on a Metal2 link track beside the array.
