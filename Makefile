@@ -7,7 +7,7 @@ export TMPDIR := /tmp
 
 SEGMENTS := $(shell $(PYTHON) -c "print(','.join('t%d' % i for i in range(15)))")
 
-.PHONY: all decoder logic results step-check test clean
+.PHONY: all decoder logic results step-check crossed test clean
 
 all: decoder results
 
@@ -50,6 +50,12 @@ results: decoder
 # Every oscillator bench at typical with its maximum step halved; writes doc/step_check.csv.
 step-check: decoder
 	$(PYTHON) tools/step_check.py
+
+# CROSSED CORNERS
+# Short benches at the supply, temperature and passive crossings beyond the locked
+# corners, outside CI; writes doc/crossed_corners.csv.
+crossed: decoder
+	$(PYTHON) tools/crossed_corners.py
 
 # CHECKS
 test: decoder
