@@ -53,9 +53,9 @@ step-check: decoder
 
 # CROSSED CORNERS
 # Short benches at the supply, temperature and passive crossings beyond the locked
-# corners, outside CI; writes doc/crossed_corners.csv.
+# corners, outside CI; writes doc/crossed_corners.csv. CROSSING=a,b reruns those alone.
 crossed: decoder
-	$(PYTHON) tools/crossed_corners.py
+	$(PYTHON) tools/crossed_corners.py $(if $(CROSSING),--crossing $(CROSSING))
 
 # CHECKS
 test: decoder

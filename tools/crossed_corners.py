@@ -1,3 +1,4 @@
+import argparse
 import csv
 import glob
 import math
@@ -28,11 +29,15 @@ CROSSINGS = {
     "fs_typ_hot_low": ("fs", 1.08, 70, None),
     "ss_bcs_hot_low": ("ss", 1.08, 70, "bcs"),
     "ff_wcs_cold_low": ("ff", 1.08, 0, "wcs"),
+    "ss_bcs_hot_high": ("ss", 1.32, 70, "bcs"),
+    "ff_wcs_cold_high": ("ff", 1.32, 0, "wcs"),
 }
 
 # BENCHES AT EACH CROSSING
 # Coverage runs only at the end that hurts it: all-on where the tank is light and hot,
-# all-off where it is heavy and cold. Start-up runs hot at the two skewed corners.
+# all-off where it is heavy and cold. Start-up runs hot at the two skewed corners. The
+# passives set against the transistors run coverage at both supplies, because the banks
+# alone move by less than 1 fF between them.
 SMALL = ["span", "fine_dnl", "buffer_loop", "buffer_start"]
 PLAN = {
     "ss_wcs_cold_high": ["cover_off", "lo"] + SMALL,
@@ -43,15 +48,18 @@ PLAN = {
     "fs_typ_hot_low": ["startup", "cover_on", "lo"] + SMALL,
     "ss_bcs_hot_low": ["cover_on", "lo"] + SMALL,
     "ff_wcs_cold_low": ["cover_off"] + SMALL,
+    "ss_bcs_hot_high": ["cover_on"],
+    "ff_wcs_cold_high": ["cover_off", "cover_off_late"],
 }
 SWEEPS_TEMPERATURE = {"cover_on", "cover_off", "startup"}
-CPU_MINUTES = {"startup": 6.5, "lo": 3.5, "cover_on": 2.5, "cover_off": 2.5, "span": 1.2,
+CPU_MINUTES = {"cover_off_late": 7, "startup": 6.5, "lo": 3.5, "cover_on": 2.5, "cover_off": 2.5, "span": 1.2,
                "fine_dnl": 0.3, "buffer_start": 0.3, "buffer_loop": 0.05}
 
 # RECORDED FIGURES
 RECORDED = {
     "cover_on": ["f_ghz"],
     "cover_off": ["f_ghz"],
+    "cover_off_late": ["f_ghz"],
     "startup": ["time_ns"],
     "lo": ["f_ghz", "power_mw", "out_swing_pct", "tail_margin_mv", "unit_gate_peak_v", "disabled_ua"],
     "span": ["ratio", "fine_full_scale_ff", "coarse_step_largest_ff"],
@@ -60,10 +68,15 @@ RECORDED = {
     "buffer_start": ["settle_ns"],
 }
 
+# EXTRA BENCHES
+# The all-off frequency read over 24 to 30 ns, where the 3 to 9 ns window still reads high.
+EXTRA_BENCHES = {"cover_off_late": "benches/cover_off_late.sp"}
+
 # DESIGN BOUNDS
 # Not locked rows. The tail must keep 50 mV over V_DS,sat, and no gate may see more than
 # the 1.5 V that the lv devices are rated for.
 DESIGN_BOUNDS = {
+    "cover_off_late.f_ghz": {"name": "coverage_all_off_late", "min": 2.55},
     "lo.tail_margin_mv": {"name": "tail_headroom", "min": 50},
     "lo.unit_gate_peak_v": {"name": "gate_rating", "max": 1.5},
 }
@@ -81,6 +94,9 @@ def corner_config():
         if passives:
             lines += [f'{kind} = "{passives}"' for kind in ("res", "cap", "hbt")]
         lines.append(f"params = {{ vdd_drv = {vdd} }}")
+    for name, deck in EXTRA_BENCHES.items():
+        lines += ["", "[[bench]]", f'name = "{name}"', f'deck = "{deck}"',
+                  'post = "python3 tools/osc_post.py frequency"']
     return "\n".join(lines) + "\n"
 
 
@@ -202,18 +218,38 @@ def table_rows(results, rows):
     return table, failures
 
 
+def earlier_rows(kept):
+    """Rows of the table's last run for the crossings that this run leaves alone."""
+    if not os.path.exists(TABLE):
+        sys.exit(f"crossed_corners: {TABLE} is missing, so run every crossing first")
+    with open(TABLE, newline="") as handle:
+        lines = [line for line in handle if not line.startswith("#")]
+    return [row for row in list(csv.reader(lines))[1:] if row[0] in kept]
+
+
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--crossing", help="rerun only these crossings, with commas between them, "
+                                           "and keep the table's other rows")
+    arguments = parser.parse_args()
+    chosen = list(CROSSINGS)
+    if arguments.crossing:
+        chosen = arguments.crossing.split(",")
+        unknown = [name for name in chosen if name not in CROSSINGS]
+        if unknown:
+            sys.exit(f"crossed_corners: no crossing {', '.join(unknown)}")
+
     os.makedirs(RUNS, exist_ok=True)
     with open(CONFIG, "w") as handle:
         handle.write(corner_config())
     validation = subprocess.run(["signoff", "validate", CONFIG], capture_output=True, text=True)
     if validation.returncode:
         sys.exit(f"crossed_corners: {CONFIG} is not valid:\n{validation.stdout}{validation.stderr}")
-    for crossing in CROSSINGS:
+    for crossing in chosen:
         os.makedirs(os.path.join(RUNS, crossing), exist_ok=True)
 
     # longest runs first, so the last ones to start are short
-    jobs = [(crossing, bench) for crossing, benches in PLAN.items() for bench in benches]
+    jobs = [(crossing, bench) for crossing in chosen for bench in PLAN[crossing]]
     jobs.sort(key=lambda job: -CPU_MINUTES[job[1]])
 
     start = time.monotonic()
@@ -223,9 +259,11 @@ def main():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (usage.ru_utime + usage.ru_stime) / 60
 
-    ordered = {job: results[job] for job in sorted(results, key=lambda job: (list(CROSSINGS).index(job[0]),
-                                                                                 PLAN[job[0]].index(job[1])))}
-    table, failures = table_rows(ordered, locked_rows())
+    table, failures = table_rows(results, locked_rows())
+    if arguments.crossing:
+        table += earlier_rows(set(CROSSINGS) - set(chosen))
+    order = list(CROSSINGS)
+    table.sort(key=lambda row: (order.index(row[0]), PLAN[row[0]].index(row[5]), RECORDED[row[5]].index(row[6])))
     with open(TABLE, "w", newline="") as handle:
         handle.write("# generated by tools/crossed_corners.py (make crossed); signoff sim, schematic\n")
         writer = csv.writer(handle)
