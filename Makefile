@@ -7,7 +7,7 @@ export TMPDIR := /tmp
 
 SEGMENTS := $(shell $(PYTHON) -c "print(','.join('t%d' % i for i in range(15)))")
 
-.PHONY: all decoder logic layout layout-png results step-check test clean
+.PHONY: all decoder logic layout layout-png results step-check crossed test clean
 
 all: decoder results
 
@@ -69,6 +69,12 @@ results: decoder $(PACKAGES)
 # Every oscillator bench at typical with its maximum step halved; writes doc/step_check.csv.
 step-check: decoder $(PACKAGES)
 	$(PYTHON) tools/step_check.py
+
+# CROSSED CORNERS
+# Short benches at the supply, temperature and passive crossings beyond the locked
+# corners, outside CI; writes doc/crossed_corners.csv. CROSSING=a,b reruns those alone.
+crossed: decoder layout
+	$(PYTHON) tools/crossed_corners.py $(if $(CROSSING),--crossing $(CROSSING))
 
 # CHECKS
 test: decoder layout $(PACKAGES)
