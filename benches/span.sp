@@ -45,7 +45,7 @@ xfine fp fn f0 f1 f2 f3 f4 f5 f6 vdd 0 fine_bank
 * point goes straight to gmin stepping.
 .option noopiter
 
-.save vcp#branch vcn#branch vfp#branch vfn#branch
+.save vcp#branch vcn#branch vfp#branch vfn#branch xfine.bp
 
 .control
 set num_threads=1
@@ -64,6 +64,7 @@ let tank[2] = 0.851e-12
 * COARSE SWEEP
 let coarse = vector(128)*0
 let fine = vector(2)*0
+let divider = vector(2)*0
 let code = 0
 while code < 128
   let bit = 0
@@ -76,6 +77,7 @@ while code < 128
   let coarse[code] = -imag(vcp#branch - vcn#branch)/2/omega
   if code = 0
     let fine[0] = -imag(vfp#branch - vfn#branch)/2/omega
+    let divider[0] = mag(v(xfine.bp))/0.5
   end
   destroy
   let code = code + 1
@@ -118,6 +120,12 @@ if ratio_on < ratio_off
   let ratio = ratio_on
 end
 
+* BANK NODE
+* Everything on one bank node (shunt MIM, array and its wiring) from the divider ratio and the
+* series capacitance per side, with all units off.
+let bank_node = 2*fine[0]/divider[0]
+let divider_k = divider[0]
+
 let coarse_off_ff = coarse[0]*1e15
 let coarse_on_ff = coarse[127]*1e15
 let fine_off_ff = fine[0]*1e15
@@ -132,6 +140,9 @@ let step_mid_mhz = f_mid_coarse/1e6
 let step_on_mhz = f_on_coarse/1e6
 let fine_off_mhz = f_off_fine/1e6
 let fine_on_mhz = f_on_fine/1e6
+let bank_node_ff = bank_node*1e15
+echo "divider_k_off = $&divider_k"
+echo "bank_node_ff = $&bank_node_ff"
 echo "coarse_off_ff = $&coarse_off_ff"
 echo "coarse_on_ff = $&coarse_on_ff"
 echo "fine_off_ff = $&fine_off_ff"

@@ -5,12 +5,14 @@ xdecoder fine3 fine4 fine5 fine6 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t
 xarray bp bn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 fine0 fine1 fine2 vdd vss fine_array
 
 * CAPACITIVE DIVIDER
-* C_s and C_p set k = C_s/(C_s + C_b) near 0.53 with all units off, so the bank node swings at
-* most 0.22 V, and keep C_s + C_b above ten times the raw full scale at the fast corner.
+* C_s and C_p set k = C_s/(C_s + C_b) near 0.58 with all units off. The drawn array puts
+* about 60 fF of units and wiring on each bank node and its unit steps 16% less than the
+* schematic's, so C_p is smaller than a schematic would need. C_s + C_b stays above ten
+* times the raw full scale, and the unit gates peak at 1.35 V at the fast corner.
 xsp tp bp cap_cmim w=12.96u l=12.96u       ; 254 fF
 xsn tn bn cap_cmim w=12.96u l=12.96u
-xpp bp vss cap_cmim w=10.93u l=10.93u      ; 181 fF
-xpn bn vss cap_cmim w=10.93u l=10.93u
+xpp bp vss cap_cmim w=9u l=9u      ; 123 fF
+xpn bn vss cap_cmim w=9u l=9u
 
 * BANK BIAS
 * Ten equal rhigh segments, one up and nine down, give 0.9 vdd through 10 kohm per side. The
