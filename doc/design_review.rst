@@ -6,7 +6,10 @@ the requirements, the limits and the kit's model cards, and by hand
 calculation. No simulation was run for the review. Each case below was then
 either fixed in the architecture or left with a reason, and the last column
 names the row, bench or test that covers it. A second reading of the
-architecture added case S1.
+architecture added case S1. Once the first cut had landed, the plan for the
+corners, the drawn array and the model was read again against the landed
+netlists and measured run times, which added cases L1, L4 and L5 (cases L2
+and L3 concern the code search and the coarse hop, which are not built yet).
 
 .. list-table::
    :header-rows: 1
@@ -128,3 +131,37 @@ architecture added case S1.
        coarse again.
      - Two code search bench cases. The search is not built yet, so the rule
        stands in its description in signoff/pending.
+   * - L1
+     - serious
+     - CI time. The first cut's whole run took 112 CPU-minutes, and the
+       extracted array, 40 more rollover samples at slow and fast, the
+       array's own checks, the model, the flow and two more faults would add
+       about 80. On a 2-core machine that passes CI's 120 minutes.
+     - Start-up runs stop at 20 ns, every oscillator bench starts from the
+       settled state and reads a shorter window, and faults aim at short
+       benches (span and LVS). The whole run stays at or under
+       150 CPU-minutes.
+     - CPU-minutes and wall time of the whole run, recorded in the README.
+   * - L4
+     - serious
+     - Fault wiring. Once every bench simulates the extracted array, a slip
+       patched into cells/fine_array.sp changes no figure and only LVS sees
+       it. A slip in a bank moves the model's bank runs and its transistor
+       runs alike, so the model's agreement row cannot catch it.
+     - The circuit fault goes in cells/fine_bank.sp, the undrawn parent, and
+       is caught by fine_span on the short span bench. The layout fault goes
+       in layout/fine_array.py and is caught by LVS. The model's fault will
+       be caught by a row of bank runs and the model alone.
+     - fine_bank_divider_swapped in signoff/haltank.toml and
+       b2_unit_on_bn in signoff/fine_array.toml.
+   * - L5
+     - serious
+     - Drawn bank nodes at slow. Some 30 fF more per side on bp and bn, with
+       their mutual capacitance counted twice in differential mode, takes
+       fine_span from 2.23 to about 2.0 while all-off moves by only 0.34 %.
+     - bp and bn spines are kept apart (0.41 fF between them, extracted).
+       The extracted bank-node capacitance comes out of C_p, which also
+       makes up for the 16 % smaller unit step of the extracted devices.
+       The span bench prints the divider ratio and the bank node's
+       capacitance.
+     - fine_span at slow on the extracted array.

@@ -87,3 +87,27 @@ Whole oscillator
   30 ns against 840 ppm before. A 2 pF bypass on pbias changed nothing. The
   gate resistors stay at 22 kohm, because the bias must stay above 20 kohm to
   keep the tank's Q, so the settling is listed in signoff/pending.
+
+Drawn fine array
+----------------
+
+- The first drawing put 49 fF on bp, 27 fF of it to the rows, because each
+  gate stub ran 0.27 um from the next row's wire (about 0.14 fF a unit). The
+  rows now face each other gate side to gate side, which gave 36 fF.
+- bp and bn coupled by 2.5 fF with their fingers 3 um apart, because the
+  extraction counts sidewall coupling out to 8 um. A 1.5 um gap with a vss
+  Metal2 shield between the p and n columns brought it to 0.41 fF.
+- Each gate stub passing 0.18 um under its own drain contact added about
+  0.04 fF a unit. Facing units of one side now share one gate contact on a
+  poly bridge, which gave 30.7 fF on bp and 27.5 fF on bn.
+- Running the row wires straight over the contacts shorted every dummy they
+  crossed, because the PCell's contact metal reaches them. It was reverted.
+- The first DRC run found a Metal2 area error on the b0 link track and ring
+  contacts off the 5 nm grid. Both were moved.
+- On the extracted array the unit steps 16 % less than on the schematic,
+  because the extracted netlist sets the kit model's pre_layout switch to 0
+  and drops its estimated parasitics, and each bank node carries about 30 fF
+  of wiring. With the first cut's 181 fF shunt MIM, fine_span at slow read
+  1.787 (`signoff sim signoff/haltank.toml span --corner slow`, extracted).
+  The shunt MIM was cut to 9 um (123 fF), which raises the divider ratio
+  from 0.51 to 0.58 and gives 2.281 at slow.
