@@ -85,11 +85,9 @@ let resistance = 9.05
 let tc1 = 3.9e-3
 let span = 70
 
-* Shares are kept block by block, 0 C first. The vectors are made before the first
-* analysis, so destroying each run's plot keeps them.
-let cold = vector(10)*0
-let hot = vector(10)*0
-let share = vector(10)*0
+* Shares are kept ten a run, 0 C first. The vectors are made before the first analysis,
+* so destroying each run's plot keeps them.
+let shares = vector(20)*0
 let level = vector(2)*0
 let plate = vector(2)*0
 let fine_node = vector(2)*0
@@ -97,12 +95,8 @@ let gate = vector(2)*0
 
 * TWO TEMPERATURES
 let run = 0
-while run < 2
-  if run = 0
-    option temp=0
-  else
-    option temp=70
-  end
+foreach temperature 0 70
+  option temp=$temperature
   op
   let level[run] = v(tank)
   let plate[run] = v(xoff.plp0)
@@ -111,25 +105,16 @@ while run < 2
   destroy
 
   ac lin 1 2.4e9 2.4e9
-  let share[0] = -imag(vcore_p#branch - vcore_n#branch)/2/omega
-  let share[1] = -imag(voff_p#branch - voff_n#branch)/2/omega
-  let share[2] = -imag(vmid_p#branch - vmid_n#branch)/2/omega
-  let share[3] = -imag(von_p#branch - von_n#branch)/2/omega
-  let share[4] = -imag(vfine0_p#branch - vfine0_n#branch)/2/omega
-  let share[5] = -imag(vfine64_p#branch - vfine64_n#branch)/2/omega
-  let share[6] = -imag(vfine127_p#branch - vfine127_n#branch)/2/omega
-  let share[7] = -imag(vbuffer_p#branch - vbuffer_n#branch)/2/omega
-  let share[8] = -imag(vpadding_p#branch - vpadding_n#branch)/2/omega
-  let share[9] = -imag(vwinding_p#branch - vwinding_n#branch)/2/omega
-  let k = 0
-  while k < 10
-    if run = 0
-      let cold[k] = share[k]
-    else
-      let hot[k] = share[k]
-    end
-    let k = k + 1
-  end
+  let shares[10*run + 0] = -imag(vcore_p#branch - vcore_n#branch)/2/omega
+  let shares[10*run + 1] = -imag(voff_p#branch - voff_n#branch)/2/omega
+  let shares[10*run + 2] = -imag(vmid_p#branch - vmid_n#branch)/2/omega
+  let shares[10*run + 3] = -imag(von_p#branch - von_n#branch)/2/omega
+  let shares[10*run + 4] = -imag(vfine0_p#branch - vfine0_n#branch)/2/omega
+  let shares[10*run + 5] = -imag(vfine64_p#branch - vfine64_n#branch)/2/omega
+  let shares[10*run + 6] = -imag(vfine127_p#branch - vfine127_n#branch)/2/omega
+  let shares[10*run + 7] = -imag(vbuffer_p#branch - vbuffer_n#branch)/2/omega
+  let shares[10*run + 8] = -imag(vpadding_p#branch - vpadding_n#branch)/2/omega
+  let shares[10*run + 9] = -imag(vwinding_p#branch - vwinding_n#branch)/2/omega
   destroy
   let run = run + 1
 end
@@ -137,8 +122,8 @@ end
 * PPM/C AT 64,64
 * The tank at 64,64 is core, coarse 64, fine 64, buffers, padding and winding. A block's
 * change moves the frequency by -dC/2C, and the inductor's loss adds its own term.
-let tank_cold = cold[0] + cold[2] + cold[5] + cold[7] + cold[8] + cold[9]
-let tank_hot = hot[0] + hot[2] + hot[5] + hot[7] + hot[8] + hot[9]
+let tank_cold = shares[0] + shares[2] + shares[5] + shares[7] + shares[8] + shares[9]
+let tank_hot = shares[10] + shares[12] + shares[15] + shares[17] + shares[18] + shares[19]
 let tank_mean = (tank_cold + tank_hot)/2
 let rl_cold = (resistance*(1 + tc1*(0 - 27))/inductance)^2
 let rl_hot = (resistance*(1 + tc1*(70 - 27))/inductance)^2
@@ -155,29 +140,16 @@ let f_hot_ghz = f_hot/1e9
 
 * REPORT
 * four figures a block: 0 C, 70 C, change in fF, and ppm/C of frequency at 64,64
-let report = vector(40)*0
 let k = 0
-while k < 10
-  let report[4*k] = cold[k]*1e15
-  let report[4*k + 1] = hot[k]*1e15
-  let report[4*k + 2] = (hot[k] - cold[k])*1e15
-  let report[4*k + 3] = -(hot[k] - cold[k])/(2*tank_mean)/span*1e6
-  let k = k + 1
-end
-let k = 0
-foreach name
-+ core_0c_ff core_70c_ff core_change_ff core_ppm_per_c
-+ coarse0_0c_ff coarse0_70c_ff coarse0_change_ff coarse0_ppm_per_c
-+ coarse64_0c_ff coarse64_70c_ff coarse64_change_ff coarse64_ppm_per_c
-+ coarse127_0c_ff coarse127_70c_ff coarse127_change_ff coarse127_ppm_per_c
-+ fine0_0c_ff fine0_70c_ff fine0_change_ff fine0_ppm_per_c
-+ fine64_0c_ff fine64_70c_ff fine64_change_ff fine64_ppm_per_c
-+ fine127_0c_ff fine127_70c_ff fine127_change_ff fine127_ppm_per_c
-+ buffers_0c_ff buffers_70c_ff buffers_change_ff buffers_ppm_per_c
-+ padding_0c_ff padding_70c_ff padding_change_ff padding_ppm_per_c
-+ winding_0c_ff winding_70c_ff winding_change_ff winding_ppm_per_c
-  let value = report[k]
-  echo "$name = $&value"
+foreach block core coarse0 coarse64 coarse127 fine0 fine64 fine127 buffers padding winding
+  let value = shares[k]*1e15
+  echo "{$block}_0c_ff = $&value"
+  let value = shares[10 + k]*1e15
+  echo "{$block}_70c_ff = $&value"
+  let value = (shares[10 + k] - shares[k])*1e15
+  echo "{$block}_change_ff = $&value"
+  let value = -(shares[10 + k] - shares[k])/(2*tank_mean)/span*1e6
+  echo "{$block}_ppm_per_c = $&value"
   let k = k + 1
 end
 echo "inductor_loss_ppm_per_c = $&loss_ppm"
@@ -189,20 +161,16 @@ echo "small_signal_ppm_per_c = $&total_ppm"
 
 * OPERATING POINT
 * tank common mode, an off coarse plate, the fine bank node and a core PMOS gate
-let both = vector(8)*0
-let both[0] = level[0]
-let both[1] = level[1]
-let both[2] = plate[0]
-let both[3] = plate[1]
-let both[4] = fine_node[0]
-let both[5] = fine_node[1]
-let both[6] = gate[0]
-let both[7] = gate[1]
 let k = 0
-foreach name tank_common_0c_v tank_common_70c_v coarse_off_plate_0c_v coarse_off_plate_70c_v
-+ fine_node_0c_v fine_node_70c_v core_gate_0c_v core_gate_70c_v
-  let value = both[k]
-  echo "$name = $&value"
+foreach temperature 0 70
+  let value = level[k]
+  echo "tank_common_{$temperature}c_v = $&value"
+  let value = plate[k]
+  echo "coarse_off_plate_{$temperature}c_v = $&value"
+  let value = fine_node[k]
+  echo "fine_node_{$temperature}c_v = $&value"
+  let value = gate[k]
+  echo "core_gate_{$temperature}c_v = $&value"
   let k = k + 1
 end
 .endc

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from freq import (WaveformError, frequency, leeson_dbc, mean_step, read_wrdata, resonance,
-                  settle_time, steps_in_lsb, worst_steps)
+                  running_capacitance, settle_time, steps_in_lsb, worst_steps)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -196,3 +196,32 @@ def test_leeson_moves_the_right_way():
 def test_leeson_rejects_a_zero_term():
     with pytest.raises(ValueError):
         leeson_dbc(1e6, 2.41e9, 7.5, 3.0, 0.0, 300.0)
+
+
+# LARGE-SIGNAL ADMITTANCE
+
+def test_capacitor_and_conductor_read_back():
+    time, voltage = sine(2.41e9, step=1e-12, amplitude=0.6)
+    capacitance, conductance = 150e-15, 2e-3
+    slope = np.gradient(voltage, time)
+    current = capacitance * slope + conductance * voltage
+    # half the differential current on each side, opposite in sign
+    read_c, read_g = running_capacitance(time, voltage, current, -current, start=3e-9)
+    assert abs(read_c / capacitance - 1) < 1e-3
+    assert abs(read_g / conductance - 1) < 1e-3
+
+
+def test_harmonic_current_leaves_capacitance_alone():
+    time, voltage = sine(2.41e9, step=1e-12, amplitude=0.6)
+    capacitance = 80e-15
+    current = capacitance * np.gradient(voltage, time)
+    current += 1e-3 * np.sin(2 * math.pi * 3 * 2.41e9 * time)
+    read_c, _ = running_capacitance(time, voltage, current, -current)
+    assert abs(read_c / capacitance - 1) < 2e-3
+
+
+def test_common_mode_current_is_not_differential():
+    time, voltage = sine(2.41e9, step=1e-12, amplitude=0.6)
+    common = 1e-3 * np.cos(2 * math.pi * 2.41e9 * time)
+    read_c, read_g = running_capacitance(time, voltage, common, common)
+    assert abs(read_c) < 1e-18 and abs(read_g) < 1e-9

@@ -73,6 +73,38 @@ def frequency(time, value, start=None, min_cycles=10):
     return cycles / (crossings[-1] - crossings[0])
 
 
+# LARGE-SIGNAL ADMITTANCE
+
+def fundamental(time, value, freq, begin, end, points_per_cycle=400):
+    """Complex amplitude of value at freq over begin to end, which should span whole cycles."""
+    cycles = (end - begin) * freq
+    if cycles < 1:
+        raise WaveformError("less than one cycle for a fundamental")
+    grid = np.linspace(begin, end, int(round(cycles * points_per_cycle)), endpoint=False)
+    samples = np.interp(grid, np.asarray(time, dtype=float), np.asarray(value, dtype=float))
+    return 2 * np.mean(samples * np.exp(-2j * math.pi * freq * grid))
+
+
+def running_capacitance(time, voltage, current_p, current_n, start=None):
+    """Differential capacitance and conductance that a block shows at the fundamental.
+
+    voltage is v(tp) - v(tn), current_p and current_n flow into the block's tp and tn pins.
+    """
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if start is not None:
+        keep = time >= start
+        time, voltage = time[keep], voltage[keep]
+        current_p, current_n = np.asarray(current_p)[keep], np.asarray(current_n)[keep]
+    carrier = frequency(time, voltage)
+    crossings = rising_crossings(time, voltage)
+    begin, end = crossings[0], crossings[-1]
+    current = 0.5 * (np.asarray(current_p, dtype=float) - np.asarray(current_n, dtype=float))
+    admittance = (fundamental(time, current, carrier, begin, end)
+                  / fundamental(time, voltage, carrier, begin, end))
+    return admittance.imag / (2 * math.pi * carrier), admittance.real
+
+
 # SWING AND START-UP
 
 def cycle_swings(time, value):

@@ -4,12 +4,14 @@ import sys
 import numpy as np
 
 from freq import (BOLTZMANN, WaveformError, frequency, leeson_dbc, mean_step, read_wrdata,
-                  resonance, settle_time)
+                  resonance, running_capacitance, settle_time)
 
 FINE_CODES = 127
 STARTUP_SWING = 0.5     # V peak to peak, differential
 NOISE_OFFSET = 1e6      # Hz
 INDUCTOR_LOSS = ["onoise_r.xdut.xinductor.r1", "onoise_r.xdut.xinductor.r2"]
+TANK_BLOCKS = ["padding", "coarse", "fine", "core", "buffers"]
+LEVELS = ["tail", "gate", "plate_off", "plate_on", "fine_node", "buffer_bias"]
 
 
 def run_file(name):
@@ -49,6 +51,49 @@ def drift():
     print(f"f_0c_ghz = {cold / 1e9:.6f}")
     print(f"f_70c_ghz = {hot / 1e9:.6f}")
     print(f"ppm_per_c = {ppm:.2f}")
+
+
+def running_parts():
+    """Each block's share of the tank capacitance in the running oscillator, 0 and 70 C."""
+    shares = {}
+    carriers = {}
+    for temperature in (0, 70):
+        wave = read_wrdata(run_file(f"parts_{temperature}.txt"))
+        time, voltage = wave["time"], wave["vd"]
+        carriers[temperature] = frequency(time, voltage)
+        for block in TANK_BLOCKS + ["inductor"]:
+            capacitance, conductance = running_capacitance(time, voltage, wave[f"{block}_p"],
+                                                           wave[f"{block}_n"])
+            shares[block, temperature] = capacitance
+            if block == "core":
+                print(f"core_{temperature}c_ms = {conductance * 1e3:.4f}")
+        print(f"amplitude_{temperature}c_v = {0.5 * (voltage.max() - voltage.min()):.4f}")
+        print(f"tank_common_{temperature}c_v = {wave['vcm'].mean():.4f}")
+        for level in LEVELS:
+            print(f"{level}_{temperature}c_v = {wave[level].mean():.4f}")
+
+    # a block's change moves the frequency by -dC/2C of the whole tank
+    tank = 0.5 * sum(shares[block, 0] + shares[block, 70] for block in TANK_BLOCKS)
+    total = 0.0
+    for block in TANK_BLOCKS:
+        cold, hot = shares[block, 0], shares[block, 70]
+        ppm = -(hot - cold) / (2 * tank) / 70 * 1e6
+        total += ppm
+        print(f"{block}_0c_ff = {cold * 1e15:.3f}")
+        print(f"{block}_70c_ff = {hot * 1e15:.3f}")
+        print(f"{block}_change_ff = {(hot - cold) * 1e15:.3f}")
+        print(f"{block}_ppm_per_c = {ppm:.2f}")
+
+    # the inductor's share is whatever the capacitors leave, mostly its loss
+    measured = (carriers[70] - carriers[0]) / (0.5 * (carriers[70] + carriers[0])) / 70 * 1e6
+    balance = sum(shares[block, 0] for block in TANK_BLOCKS) + shares["inductor", 0]
+    print(f"tank_ff = {tank * 1e15:.3f}")
+    print(f"f_0c_ghz = {carriers[0] / 1e9:.6f}")
+    print(f"f_70c_ghz = {carriers[70] / 1e9:.6f}")
+    print(f"ppm_per_c = {measured:.2f}")
+    print(f"capacitors_ppm_per_c = {total:.2f}")
+    print(f"inductor_ppm_per_c = {measured - total:.2f}")
+    print(f"balance_0c_ff = {balance * 1e15:.3f}")
 
 
 def noise_powers(name, at):
@@ -98,6 +143,7 @@ BENCHES = {
     "startup": startup,
     "drift": drift,
     "pnoise": pnoise,
+    "parts": running_parts,
 }
 
 
