@@ -36,7 +36,7 @@ vwinding_p tp_winding tank dc 0 ac 0.5
 vwinding_n tn_winding tank dc 0 ac -0.5
 
 * CORE AND TAIL
-* amplitude code 4, the default 0.8 mA
+* the default amplitude code 4
 xcore tp_core tn_core tail vdd 0 pbias core
 xtail vdd 0 en iref low low vdd tail pbias tail
 
