@@ -85,7 +85,25 @@ The mismatch samples of fine_dnl run at the typical corner with fixed seeds. Wit
 
 The lo bench also prints the figures that guard the headroom and the device limits. At the operating point the fixed tail unit keeps 274 mV of V_SD over its V_DS,sat at typ and 92 mV at slow. The fine units' gates peak at 1.24 V at typ and 1.33 V at fast. With en low the IP draws 128 uA at typ, which is the reference branch, the PMOS gate replica and the bank bias dividers.
 
-The stretch rows are estimates and gate nothing. The phase noise is a Leeson estimate: the carrier and swing come from the transient, the tank's Q and parallel resistance from a .noise run with the core off (where the output noise is 4kT Re Z), and the noise factor from a .noise run at the running bias, as the share of the inductor's loss in the total. The frequency rises with temperature, by 41 to 115 ppm/C, where the inductor's loss alone would pull it down by about 39 ppm/C. Its cause is not yet analysed.
+The stretch rows are estimates and gate nothing. The phase noise is a Leeson estimate: the carrier and swing come from the transient, the tank's Q and parallel resistance from a .noise run with the core off (where the output noise is 4kT Re Z), and the noise factor from a .noise run at the running bias, as the share of the inductor's loss in the total. The frequency rises with temperature, by 41 to 115 ppm/C, where the inductor's loss alone would pull it down by about 39 ppm/C. The next section gives the cause.
+
+### Temperature drift
+
+Two benches split the tank capacitance by block at 0 and 70 C, and neither has a row. drift_parts drives each block alone with a differential .ac source at its DC operating point, at the core's own common-mode level. drift_running runs the whole oscillator at 64,64 with a 0 V ammeter in each block's tank pins, and takes each block's capacitance from the fundamental of its current over the fundamental of the tank voltage. The shares add up to the inductor's, so the second bench also gives the inductor's pull as the remainder.
+
+| block | operating point, 0 / 70 C | running, 0 / 70 C | running, ppm/C of f |
+|---|---|---|---|
+| core and tail | 155.3 / 152.7 fF | 167.8 / 155.9 fF | +122.2 |
+| coarse bank at 64 | 183.1 / 183.0 fF | 183.2 / 183.1 fF | +0.2 |
+| fine bank at 64 | 64.9 / 64.9 fF | 64.9 / 64.9 fF | +0.4 |
+| buffers with LO driver copies | 10.0 / 10.3 fF | 10.2 / 10.4 fF | -2.0 |
+| padding MIM | 275.5 / 275.6 fF | 275.5 / 275.6 fF | -0.7 |
+| inductor winding | 20.0 / 20.0 fF | in the inductor's share | |
+| inductor loss | | | -42.1 |
+
+The figures come from `signoff sim signoff/haltank.toml drift_parts --corner typ` and `... drift_running --corner typ` on the schematic, at amplitude code 4 (0.8 mA). The running oscillator moved from 2.409188 to 2.422363 GHz, +77.9 ppm/C, as the drift row reads. At the operating point the coarse bank changes by less than 0.3 fF at codes 0, 64 and 127 and the fine bank by less than 0.1 fF at codes 0, 64 and 127, although an off coarse plate rises from 0.81 to 0.90 V.
+
+The drift is the core's, and it is a large-signal effect. At the operating point the core loses only 2.6 fF from 0 to 70 C, but in the running oscillator it loses 11.9 fF. At 0.8 mA the core works at its voltage limit. At 0 C the differential swing is 0.75 V peak with the tank common mode at 0.393 V, so each tank node runs from about 20 mV up to 0.77 V, past the tail node at 0.71 V. Near that peak the PMOS pair is in triode, where its gate-drain capacitance is large and reaches the opposite tank node through the gate coupling. The inductor's series loss grows with temperature and the tail current does not, so the swing falls to 0.61 V at 70 C, the common mode to 0.367 V, and less of each cycle is spent in triode. The drift therefore follows the tail current. drift_running at typ with `--at amp=1`, the default and `--at amp=7` gave +11.9, +77.9 and +119.9 ppm/C at 0.5, 0.8 and 1.1 mA.
 
 ### Code sweeps and start-up at typical
 
