@@ -103,7 +103,7 @@ Two benches split the tank capacitance by block at 0 and 70 C, and neither has a
 
 The figures come from `signoff sim signoff/haltank.toml drift_parts --corner typ` and `... drift_running --corner typ` on the schematic, at amplitude code 4 (0.8 mA). The running oscillator moved from 2.409188 to 2.422363 GHz, +77.9 ppm/C, as the drift row reads. At the operating point the coarse bank changes by less than 0.3 fF at codes 0, 64 and 127 and the fine bank by less than 0.1 fF at codes 0, 64 and 127, although an off coarse plate rises from 0.81 to 0.90 V.
 
-The drift is the core's, and it is a large-signal effect. At the operating point the core loses only 2.6 fF from 0 to 70 C, but in the running oscillator it loses 11.9 fF. At 0.8 mA the core works at its voltage limit. At 0 C the differential swing is 0.75 V peak with the tank common mode at 0.393 V, so each tank node runs from about 20 mV up to 0.77 V, past the tail node at 0.71 V. Near that peak the PMOS pair is in triode, where its gate-drain capacitance is large and reaches the opposite tank node through the gate coupling. The inductor's series loss grows with temperature and the tail current does not, so the swing falls to 0.61 V at 70 C, the common mode to 0.367 V, and less of each cycle is spent in triode. The drift therefore follows the tail current. drift_running at typ with `--at amp=1`, the default and `--at amp=7` gave +11.9, +77.9 and +119.9 ppm/C at 0.5, 0.8 and 1.1 mA.
+The drift is the core's, and it is a large-signal effect. At the operating point the core loses only 2.6 fF from 0 to 70 C, but in the running oscillator it loses 11.9 fF. At 0.8 mA the core works at its voltage limit. At 0 C the differential swing is 0.75 V peak with the tank common mode at 0.393 V, so each tank node runs from about 20 mV up to 0.77 V, past the tail node at 0.71 V. Near that peak the PMOS pair is in triode, where its gate-drain capacitance is large and reaches the opposite tank node through the gate coupling. The inductor's series loss grows with temperature and the tail current does not, so the swing falls to 0.61 V at 70 C, the common mode to 0.367 V, and less of each cycle is spent in triode. The drift therefore follows the tail current. With 100 uA tail units, drift_running at typ gave +11.9, +77.9 and +119.9 ppm/C at amplitude codes 1, 4 and 7 (0.5, 0.8 and 1.1 mA).
 
 ### Code sweeps and start-up at typical
 
