@@ -88,6 +88,39 @@ Whole oscillator
   gate resistors stay at 22 kohm, because the bias must stay above 20 kohm to
   keep the tank's Q, so the settling is listed in signoff/pending.
 
+- The first settling analysis above blamed the PMOS gate bias. Runs of 14 to
+  30 ns at typ, 0 C, codes 0,0 with every slow node saved (ngspice on the
+  cover_off deck, schematic array) showed that the 0.2 V offset itself was
+  the main cause. Held across the inductor, whose DC path is 9 ohm, it starts
+  the tank with 22 mA and about seven times its final energy, so the first
+  cycles swing 1.7 V differential. That overshoot charges every coupling
+  capacitor (PMOS gates, bank nodes, buffer inputs) away from its settled
+  level and pumps the coarse plates up. A 70 mV kick, about the tank's final
+  energy, with each coupled node started at its share of the kick, cut the
+  error of the 3 to 9 ns window from 3300 to 210 ppm.
+- Two short passes that measured the running common mode and corrected it by
+  a secant step left the 2 to 6 ns window 820 ppm high. Presetting the
+  buffers and the tail mirror's gate line from those passes did not help,
+  because the passes were shorter than the nodes' own settling. The tail's
+  ripple reaches the mirror's gate line through the units' drains and moves
+  the tail current with a time constant near 3 ns, and the buffers'
+  self-bias settles as fast. The benches now run 12 ns at a 3 ps step first
+  and start the measured run from the means of every slow node over its last
+  2 ns.
+- The coarse bank's off plates have no defined DC level. Their minimum pass
+  devices conduct only while a plate swings low, so the plates are pumped up
+  by the swing and then float. After the large kick they sat near 1.19 V
+  and stayed, with small kicks they crept up by 2 to 3 mV per ns, and their
+  level moved the frequency by about 1000 ppm between the two cases. At
+  1.19 V an off switch sees about 1.54 V between its plate and its gate at
+  typ, over the 1.5 V rating of the lv devices. A linear bias through rhigh
+  was tried: 1 Mohm per unit and side keeps the loss near 3 %, but rhigh's
+  own capacitance (0.1 fF per um) put up to 35 fF on a bit 0 plate, so the
+  coarse steps ranged from 0.57 to 8.9 fF. Resistors on bits 4 to 6 alone
+  gave those units a 4 % larger step than the pass-biased ones, and the
+  63 to 64 step reached 3.8 fF, which took fine_span at slow to 1.35. The
+  change was reverted, and the plate bias is listed in signoff/pending.
+
 Drawn fine array
 ----------------
 
@@ -111,3 +144,27 @@ Drawn fine array
   1.787 (`signoff sim signoff/haltank.toml span --corner slow`, extracted).
   The shunt MIM was cut to 9 um (123 fF), which raises the divider ratio
   from 0.51 to 0.58 and gives 2.281 at slow.
+
+Drift
+-----
+
+- drift_running at typ (schematic, codes 64,64) puts the drift in the core.
+  Its large-signal capacitance falls by 11.9 fF from 0 to 70 C, while every
+  other block moves by less than 0.3 fF. The inductor's loss rises with
+  temperature, the swing falls from 0.75 to 0.61 V differential peak, and
+  the PMOS pair spends less of each cycle in triode. Three attempts were
+  made on a branch, each with the drift bench at typ, slow and fast.
+- Tail units of 56.25 uA (0.45 mA at code 4) with 290 fF of padding: 0.3,
+  20.8 and 29.0 ppm/C at typ, slow and fast, but start-up at slow and 70 C
+  took 21.1 ns, and the LO swing at slow fell to 90.0 % of vdd.
+- Adding a 28 uA standby keeper that holds the tank common mode while en is
+  low brought start-up at slow and 70 C back to 10.4 ns, and raised the
+  disabled current from 127 to 153 uA.
+- A larger buffer first stage (4.5/9 um behind 152 fF) with 288 fF of padding
+  restored the swing (100.0 to 103.0 %) and gave 10.1, 26.8 and 15.7 ppm/C,
+  with the track step at fast at 78.6 kHz.
+- The three together meet the stretch row at every corner. They were not
+  taken, because they change the tail current that amp[2:0] sets and what
+  en low does, which the architecture fixes, and start-up, track at typ and
+  slow and the phase noise were not run on the final combination. The drift
+  stays a missed stretch row.
