@@ -7,7 +7,7 @@ export TMPDIR := /tmp
 
 SEGMENTS := $(shell $(PYTHON) -c "print(','.join('t%d' % i for i in range(15)))")
 
-.PHONY: all decoder logic layout layout-png results step-check crossed test clean
+.PHONY: all decoder logic layout layout-png results step-check settle-check crossed test clean
 
 all: decoder results
 
@@ -69,6 +69,12 @@ results: decoder $(PACKAGES)
 # Every oscillator bench at typical with its maximum step halved; writes doc/step_check.csv.
 step-check: decoder $(PACKAGES)
 	$(PYTHON) tools/step_check.py
+
+# FREQUENCY SETTLING
+# cover_off and track at each corner read in their window and again late in a longer run,
+# and the settling time after enable; writes doc/settle_check.csv.
+settle-check: decoder layout $(PACKAGES)
+	$(PYTHON) tools/settle_check.py
 
 # CROSSED CORNERS
 # Short benches at the supply, temperature and passive crossings beyond the locked

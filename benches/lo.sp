@@ -5,40 +5,31 @@
 .save v(xdut.xfine.bp) v(xdut.xfine.bn) v(vdd) v(xdut.xtail.d0) @n.xdut.xtail.xf0.nsg13_lv_pmos[vdss]
 
 .control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
+
+* RUNNING
+* The oscillator's run in osc_start.sp is the current plot.
+meas tran supply_a avg i(vsupply) from=$&read_from to=$&run_stop
+meas tran lo_p_high max v(lo_p) from=$&read_from to=$&run_stop
+meas tran lo_p_low min v(lo_p) from=$&read_from to=$&run_stop
+meas tran lo_n_high max v(lo_n) from=$&read_from to=$&run_stop
+meas tran lo_n_low min v(lo_n) from=$&read_from to=$&run_stop
+meas tran supply_v avg v(vdd_src) from=$&read_from to=$&run_stop
+let power = -supply_a * supply_v * 1e3
+let swing_p = lo_p_high - lo_p_low
+let swing_n = lo_n_high - lo_n_low
+let swing = 100 * ((swing_p lt swing_n) * swing_p + (swing_p ge swing_n) * swing_n) / supply_v
+meas tran gate_p max v(xdut.xfine.bp) from=$&read_from to=$&run_stop
+meas tran gate_n max v(xdut.xfine.bn) from=$&read_from to=$&run_stop
+let gate = (gate_p gt gate_n) * gate_p + (gate_p le gate_n) * gate_n
+echo "unit_gate_peak_v = $&gate"
+echo "power_mw = $&power"
+echo "out_swing_pct = $&swing"
 
 * TAIL HEADROOM
 * V_SD of a fixed tail unit over its own V_DS,sat, at the operating point
 op
 let margin = 1000 * (v(vdd) - v(xdut.xtail.d0) - @n.xdut.xtail.xf0.nsg13_lv_pmos[vdss])
 echo "tail_margin_mv = $&margin"
-
-* RUNNING
-let common = v(xdut.tp)
-alterparam kick = $&common
-reset
-tran 1p 9n 3n $&step_limit
-meas tran supply_a avg i(vsupply) from=4n to=9n
-meas tran lo_p_high max v(lo_p) from=4n to=9n
-meas tran lo_p_low min v(lo_p) from=4n to=9n
-meas tran lo_n_high max v(lo_n) from=4n to=9n
-meas tran lo_n_low min v(lo_n) from=4n to=9n
-meas tran supply_v avg v(vdd_src) from=4n to=9n
-let power = -supply_a * supply_v * 1e3
-let swing_p = lo_p_high - lo_p_low
-let swing_n = lo_n_high - lo_n_low
-let swing = 100 * ((swing_p lt swing_n) * swing_p + (swing_p ge swing_n) * swing_n) / supply_v
-meas tran gate_p max v(xdut.xfine.bp) from=4n to=9n
-meas tran gate_n max v(xdut.xfine.bn) from=4n to=9n
-let gate = (gate_p gt gate_n) * gate_p + (gate_p le gate_n) * gate_n
-echo "unit_gate_peak_v = $&gate"
-echo "power_mw = $&power"
-echo "out_swing_pct = $&swing"
-let vd = v(xdut.tp) - v(xdut.tn)
-wrdata osc.txt vd
-rusage time
 
 * DISABLED
 alterparam en_at = 1

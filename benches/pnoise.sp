@@ -1,20 +1,13 @@
 * haltank phase noise, a Leeson estimate from .noise, coarse 64 and fine 64
 .param amp=4 coarse=64 fine=64 en_at=-1
 .include benches/osc_start.sp
+* The carrier and swing of a Leeson estimate need no settled window.
+.param read_from=2n run_stop=6n
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-
-* AMPLITUDE AND FREQUENCY
-op
-let common = v(xdut.tp)
-alterparam kick = $&common
-reset
-tran 1p 9n 3n $&step_limit
-let vd = v(xdut.tp) - v(xdut.tn)
-wrdata osc.txt vd
 
 * DEVICE NOISE AT THE RUNNING BIAS
 * The node saves above would starve the noise runs, so they are dropped first.

@@ -7,6 +7,10 @@
 .param amp=4 coarse=127 fine=127 en_at=1n
 .param kick=0
 
+* The slowest corner holds 0.5 Vpp by about 12 ns, which leaves 18 cycles of check.
+.param startup_stop=20n
+.csparam startup_stop={startup_stop}
+
 * 1 mV differential imbalance about the operating point with en low
 .ic v(xdut.tp)={kick + 0.5m} v(xdut.tn)={kick - 0.5m}
 .save v(xdut.tp) v(xdut.tn) v(en)
@@ -17,7 +21,7 @@ op
 let common = v(xdut.tp)
 alterparam kick = $&common
 reset
-tran 1p 25n 0 $&step_limit
+tran 1p $&startup_stop 0 $&step_limit
 let vd = v(xdut.tp) - v(xdut.tn)
 set wr_singlescale
 set wr_vecnames

@@ -4,8 +4,9 @@ import os
 import numpy as np
 import pytest
 
-from freq import (WaveformError, frequency, leeson_dbc, mean_step, read_wrdata, resonance,
-                  running_capacitance, settle_time, steps_in_lsb, worst_steps)
+from freq import (WaveformError, frequency, frequency_settle_time, leeson_dbc, mean_step,
+                  read_wrdata, resonance, running_capacitance, settle_time, steps_in_lsb,
+                  worst_steps)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -82,6 +83,44 @@ def test_settle_time_needs_the_swing_to_hold():
     value = envelope * np.sin(2 * math.pi * 2.3e9 * time)
     with pytest.raises(WaveformError, match="not held"):
         settle_time(time, value, 0.5, after=1e-9)
+
+
+# FREQUENCY SETTLING
+
+def settling_sine(error, tau, duration=80e-9, step=1e-12, freq=2.41e9):
+    """A sine whose frequency approaches freq as freq * (1 + error * exp(-t/tau))."""
+    time = np.arange(0, duration, step)
+    phase = 2 * math.pi * freq * (time + error * tau * (1 - np.exp(-time / tau)))
+    return time, 0.4 * np.sin(phase)
+
+
+@pytest.mark.parametrize("error", [3e-3, -3e-3])
+def test_frequency_settle_time_of_an_exponential(error):
+    # within 40 ppm once 3000 ppm has decayed, 10 ns * ln(75) = 43.2 ns, less half of the
+    # eight-cycle average (1.7 ns), since the time is that average's start
+    time, value = settling_sine(error, 10e-9)
+    delay = frequency_settle_time(time, value, 40e-6, after=0)
+    assert delay == pytest.approx(41.5e-9, abs=1e-9)
+
+
+def test_frequency_settle_time_halves_with_a_doubled_tolerance():
+    time, value = settling_sine(3e-3, 10e-9)
+    tight = frequency_settle_time(time, value, 40e-6, after=0)
+    loose = frequency_settle_time(time, value, 80e-6, after=0)
+    # doubling the tolerance saves 10 ns * ln(2)
+    assert tight - loose == pytest.approx(6.9e-9, abs=1e-9)
+
+
+def test_frequency_settle_time_needs_a_settled_end():
+    time, value = settling_sine(3e-3, 40e-9)
+    with pytest.raises(WaveformError, match="before the end"):
+        frequency_settle_time(time, value, 40e-6, after=0)
+
+
+def test_frequency_settle_time_of_a_short_record_fails():
+    time, value = sine(2.41e9, duration=10e-9)
+    with pytest.raises(WaveformError, match="rising crossings"):
+        frequency_settle_time(time, value, 40e-6, after=0)
 
 
 # CODE SWEEPS

@@ -49,17 +49,16 @@ PLAN = {
     "ss_bcs_hot_low": ["cover_on", "lo"] + SMALL,
     "ff_wcs_cold_low": ["cover_off"] + SMALL,
     "ss_bcs_hot_high": ["cover_on"],
-    "ff_wcs_cold_high": ["cover_off", "cover_off_late"],
+    "ff_wcs_cold_high": ["cover_off"],
 }
 SWEEPS_TEMPERATURE = {"cover_on", "cover_off", "startup"}
-CPU_MINUTES = {"cover_off_late": 7, "startup": 6.5, "lo": 3.5, "cover_on": 2.5, "cover_off": 2.5, "span": 1.2,
+CPU_MINUTES = {"startup": 6.5, "lo": 3.5, "cover_on": 2.5, "cover_off": 2.5, "span": 1.2,
                "fine_dnl": 0.3, "buffer_start": 0.3, "buffer_loop": 0.05}
 
 # RECORDED FIGURES
 RECORDED = {
     "cover_on": ["f_ghz"],
     "cover_off": ["f_ghz"],
-    "cover_off_late": ["f_ghz"],
     "startup": ["time_ns"],
     "lo": ["f_ghz", "power_mw", "out_swing_pct", "tail_margin_mv", "unit_gate_peak_v", "disabled_ua"],
     "span": ["ratio", "fine_full_scale_ff", "coarse_step_largest_ff"],
@@ -68,15 +67,10 @@ RECORDED = {
     "buffer_start": ["settle_ns"],
 }
 
-# EXTRA BENCHES
-# The all-off frequency read over 24 to 30 ns, where the 3 to 9 ns window still reads high.
-EXTRA_BENCHES = {"cover_off_late": "benches/cover_off_late.sp"}
-
 # DESIGN BOUNDS
 # Not locked rows. The tail must keep 50 mV over V_DS,sat, and no gate may see more than
 # the 1.5 V that the lv devices are rated for.
 DESIGN_BOUNDS = {
-    "cover_off_late.f_ghz": {"name": "coverage_all_off_late", "min": 2.55},
     "lo.tail_margin_mv": {"name": "tail_headroom", "min": 50},
     "lo.unit_gate_peak_v": {"name": "gate_rating", "max": 1.5},
 }
@@ -94,9 +88,6 @@ def corner_config():
         if passives:
             lines += [f'{kind} = "{passives}"' for kind in ("res", "cap", "hbt")]
         lines.append(f"params = {{ vdd_drv = {vdd} }}")
-    for name, deck in EXTRA_BENCHES.items():
-        lines += ["", "[[bench]]", f'name = "{name}"', f'deck = "{deck}"',
-                  'post = "python3 tools/osc_post.py frequency"']
     return "\n".join(lines) + "\n"
 
 

@@ -137,6 +137,27 @@ def settle_time(time, value, swing, after, min_cycles=10):
     return starts[last + 1] - after
 
 
+def frequency_settle_time(time, value, tolerance, after, average=8, final_cycles=40):
+    """Time from after until the frequency, averaged over a few cycles, stays within a
+    relative tolerance of its mean over the last final_cycles cycles."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    crossings = rising_crossings(time, value)
+    crossings = crossings[crossings >= after]
+    if len(crossings) < final_cycles + average + 1:
+        raise WaveformError(f"{len(crossings)} rising crossings after {after:g} s, "
+                            f"{final_cycles + average + 1} needed")
+    final = final_cycles / (crossings[-1] - crossings[-1 - final_cycles])
+    averaged = average / (crossings[average:] - crossings[:-average])
+    outside = np.nonzero(np.abs(averaged / final - 1) > tolerance)[0]
+    if len(outside) == 0:
+        return crossings[0] - after
+    last = outside[-1]
+    if last + average >= len(crossings) - final_cycles:
+        raise WaveformError(f"frequency not within {tolerance:g} of its final value before the end")
+    return crossings[last + 1] - after
+
+
 # CODE SWEEPS
 
 def steps(frequencies):

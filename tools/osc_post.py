@@ -25,12 +25,12 @@ def tank_frequency(name):
 
 
 def free_running():
-    print(f"f_ghz = {tank_frequency('osc.txt') / 1e9:.6f}")
+    print(f"f_ghz = {tank_frequency('osc0.txt') / 1e9:.6f}")
 
 
 def track():
-    low = tank_frequency("osc_fine0.txt")
-    high = tank_frequency("osc_fine127.txt")
+    low = tank_frequency("osc0.txt")
+    high = tank_frequency("osc1.txt")
     print(f"f_fine0_ghz = {low / 1e9:.6f}")
     print(f"f_fine127_ghz = {high / 1e9:.6f}")
     print(f"step_khz = {mean_step(low, high, FINE_CODES) / 1e3:.3f}")
@@ -45,8 +45,8 @@ def startup():
 
 
 def drift():
-    cold = tank_frequency("osc_0c.txt")
-    hot = tank_frequency("osc_70c.txt")
+    cold = tank_frequency("osc0.txt")
+    hot = tank_frequency("osc1.txt")
     ppm = abs(hot - cold) / (0.5 * (hot + cold)) / 70 * 1e6
     print(f"f_0c_ghz = {cold / 1e9:.6f}")
     print(f"f_70c_ghz = {hot / 1e9:.6f}")
@@ -112,7 +112,7 @@ def pnoise():
         raise WaveformError("SIGNOFF_TEMP is not set")
     temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
 
-    wave = read_wrdata(run_file("osc.txt"))
+    wave = read_wrdata(run_file("osc0.txt"))
     carrier = frequency(wave["time"], wave["vd"])
     amplitude = 0.5 * (wave["vd"].max() - wave["vd"].min())
 
