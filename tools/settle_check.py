@@ -42,7 +42,7 @@ def main():
         jobs.append(("track", corner, "window", []))
         jobs.append(("track", corner, "late", LATE))
         jobs.append(("startup", corner, "long", START + ["--at", f"temp={temperature}"]))
-    with ThreadPoolExecutor(4) as pool:
+    with ThreadPoolExecutor(3) as pool:
         folders = dict(zip([job[:3] for job in jobs], pool.map(simulate, jobs)))
 
     rows = []

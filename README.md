@@ -50,9 +50,9 @@ Each block is one hand-written SPICE subcircuit in cells/, with the reasons for 
 | core | NMOS pair 52/0.18 um, DC cross-coupled; PMOS pair 56/0.13 um with gates AC-coupled from the opposite side through 0.54 pF MIMs and biased from pbias through 22 kohm rppd |
 | tail | PMOS mirror of 100 uA units (4 fixed, 1, 2 and 4 switched) from a half-unit diode, a series PMOS switch per unit, and a replica that sets pbias |
 | coarse_bank | 7-bit binary bank of 1.745 um MIM units per side with a 0.7 um NMOS switch between the bottom plates (2.05 fF per step) |
-| fine_array | 127 separate 0.2/0.2 um NMOS units per side: 15 segments of 8 and binary groups of 4, 2 and 1, each group on its own driver inverter |
+| fine_array | 127 separate 0.2/0.2 um NMOS units per side: 15 segments of 8 and binary groups of 4, 2 and 1, each group on its own driver inverter; drawn by layout/fine_array.py, and every bench simulates its extracted netlist |
 | fine_decoder | rtl/fine_decoder.sv synthesised by Yosys to 21 sg13g2 cells, written as SPICE of the kit's cells (build/fine_decoder.sp) |
-| fine_bank | decoder and array behind a 254 fF series MIM and a 181 fF shunt MIM per side, and an rhigh divider that biases the bank node at 0.9 vdd through 10 kohm |
+| fine_bank | decoder and array behind a 254 fF series MIM and a 123 fF shunt MIM per side, and an rhigh divider that biases the bank node at 0.9 vdd through 10 kohm |
 | buffer | 97 fF MIM coupling, a 3/6 um inverter self-biased through 30 kohm rppd, a 2/4 um inverter, on one PMOS header switched by en |
 | haltank | the top level, with a 13.5 um MIM across the tank that sets the all-off capacitance |
 
@@ -115,11 +115,17 @@ The drift is the core's, and it is a large-signal effect. At the operating point
 
 ### Simulation settings
 
-Every oscillator bench starts from the operating point with en high and a 0.2 V differential offset on the tank, runs 9 ns with a 1.5 ps maximum step, and reads the frequency from interpolated zero crossings of v(xdut.tp) - v(xdut.tn) over 3 to 9 ns (tools/freq.py). The start-up bench starts from the operating point with en low and a 1 mV offset, raises en at 1 ns with a 50 ps edge and runs 25 ns. `make step-check` halves the maximum step to 0.75 ps on every oscillator bench at typ and writes the change to doc/step_check.csv. Every frequency moved by 27 to 39 ppm, under the 50 ppm that the step must hold, and the start-up times did not move. The file's last column is ngspice's analysis time at the last rusage of the run. That covers one transient in cover_on, cover_off, startup and lo, the second of two in track, both in drift, and only the last noise run in pnoise.
+Every oscillator bench starts from the oscillator's own steady state, as benches/osc_start.sp sets it up. After the operating point with en high, an 8 ns run at a 4 ps step gives the running common mode and the levels of the slow nodes: the PMOS gates, the tail mirror's gate line, the buffers' self-bias, the bank nodes and the coarse plates. The measured run starts from those levels. Its 70 mV differential kick, centred on that common mode, holds about the tank's final energy in the inductor, and each AC-coupled node starts at its share of the kick. The run stops at 13.5 ns with a 1.5 ps maximum step, and the frequency is read from interpolated zero crossings of v(xdut.tp) - v(xdut.tn) over 8.5 to 13.5 ns (tools/freq.py). drift, pnoise and the code sweeps read 2 to 6 ns, because they compare runs that start alike or draw curves that no row reads. The start-up bench starts from the operating point with en low and a 1 mV offset, raises en at 1 ns with a 50 ps edge and runs 20 ns.
 
-The frequency has not fully settled by the end of that window. A 30 ns run at typ, codes 0,0 and 0 C (the cover_off deck lengthened to 30 ns and run directly in ngspice) read 2.6490 GHz over 3 to 9 ns and 2.6404 GHz over 27 to 30 ns, 0.33 % lower, as the swing grows with a time constant near 10 ns. The tank's common mode falls by about 50 mV as the oscillation grows, and the PMOS gate bias takes that step through its 22 kohm resistors with a time constant near 13 ns. The coverage rows keep more than 1.8 % of margin, and the track step compares two runs that settle alike, but the error is listed in signoff/pending until it is removed.
+The first cut started every run with a 0.2 V offset held across the inductor, whose 9 ohm DC path turned it into 22 mA and about seven times the tank's final energy. The first cycles then swung 1.7 V and left every coupling capacitor away from its settled level, so the 3 to 9 ns window read 0.33 % high. doc/failures.rst gives the runs that found this. Two slow processes remain in the design. The swing relaxes to its current limit over some 3 ns, with the tail mirror's gate line, which the tail's ripple reaches through the units' drains. The coarse plates of bits biased off float after the swing has pumped them up (see signoff/pending).
 
-A whole `signoff run` takes about 20 minutes on 8 cores and 121 CPU-minutes. One 9 ns oscillator transient of the whole circuit costs 2 to 3 CPU-minutes (117 to 201 s over the runs above, more when the machine is loaded), which is over the 2-minute budget, because the load of some 460 PSP devices, 290 of them in the fine array, dominates every iteration. A 25 ns start-up run costs about 6.5 CPU-minutes, and a fine_dnl sample about 15 CPU-seconds against a budget of 10.
+`make settle-check` runs cover_off and track at each corner twice, once as signoff runs them and once read over 24 to 29 ns, and a 60 ns start-up at codes 64,64 that gives the time after enable until the frequency holds within 40 ppm. It writes doc/settle_check.csv.
+
+SETTLE_RESULTS
+
+doc/step_check.csv is the step-halving record of the first cut's benches (3 to 9 ns window). Every frequency moved by 27 to 39 ppm when the maximum step was halved from 1.5 to 0.75 ps, under the 50 ppm that the step must hold, and the start-up times did not move. The measured run keeps the same 1.5 ps step. The record was not run again on the settled start.
+
+RUN_BUDGET
 
 ## Drawn fine array
 
