@@ -3,5 +3,5 @@
 .include benches/osc_start.sp
 .param runs=2 temp_first=0 temp_second=70
 * Both runs start alike, so an early window serves the difference between them.
-.param read_from=2n run_stop=6n
+.param read_from=2n run_stop=7n
 .end
