@@ -58,34 +58,38 @@ Each block is one hand-written SPICE subcircuit in cells/, with the reasons for 
 
 ## Results
 
-Every figure below is a schematic simulation with junction areas and the estimated wire loads that cells/fine_array.sp carried before the array was drawn. The oscillator benches do not run the extracted array yet. The typical column comes from `signoff run signoff/haltank.toml` (tt, 1.2 V, 27 C unless a temperature is given), and the worst corner from the same run over typ, slow (ss, 1.08 V, 0 C, wcs) and fast (ff, 1.32 V, 70 C, bcs).
+The figures below come from one `signoff run signoff/haltank.toml` over typ (tt, 1.2 V, 27 C unless a temperature is given), slow (ss, 1.08 V, 0 C, wcs) and fast (ff, 1.32 V, 70 C, bcs). The fine array is its extracted netlist (capacitance only) in every bench, and the other blocks are schematics with junction areas and estimated wire loads, which signoff reports as "on the schematic". Every oscillator figure is read after the settled start described under simulation settings.
 
 | row | limit | typical | worst corner | bench |
 |---|---|---|---|---|
-| coverage, all caps on | at most 2.35 GHz | 2.2238 GHz (0 C), 2.2292 GHz (70 C) | 2.2992 GHz, fast 70 C | cover_on |
-| coverage, all caps off | at least 2.55 GHz | 2.6490 GHz (0 C), 2.6713 GHz (70 C) | 2.5979 GHz, slow 0 C | cover_off |
-| mean track step at coarse 64 | at most 90 kHz | 68.8 kHz | 77.1 kHz, fast | track |
-| rollover step, smallest | at least 0.5 LSB | 0.81 LSB (worst of 20 mismatch samples) | | fine_dnl |
-| rollover step, largest | at most 1.5 LSB | 1.20 LSB (worst of 20 mismatch samples) | | fine_dnl |
-| fine full scale over largest coarse step | at least 2 | 2.53 | 2.23, slow | span |
-| start-up to 0.5 Vpp, all caps on | at most 40 ns | 3.2 ns (0 C), 4.2 ns (70 C) | 11.7 ns, slow 70 C | startup |
-| power at 64,64 | at most 4.6 mW | 1.49 mW | | lo |
+| coverage, all caps on | at most 2.35 GHz | 2.2319 GHz (0 C), 2.2386 GHz (70 C) | 2.3056 GHz, fast 70 C | cover_on |
+| coverage, all caps off | at least 2.55 GHz | 2.6541 GHz (0 C), 2.6797 GHz (70 C) | 2.6117 GHz, slow 0 C | cover_off |
+| mean track step at coarse 64 | at most 90 kHz | 69.7 kHz | 77.4 kHz, fast | track |
+| rollover step, smallest (20 mismatch samples a corner) | at least 0.5 LSB | 0.771 LSB | 0.762 LSB, fast | fine_dnl |
+| rollover step, largest (20 mismatch samples a corner) | at most 1.5 LSB | 1.251 LSB | 1.264 LSB, fast | fine_dnl |
+| fine full scale over largest coarse step | at least 2 | 2.57 | 2.28, slow | span |
+| start-up to 0.5 Vpp, all caps on | at most 40 ns | 3.2 ns (0 C), 3.7 ns (70 C) | 11.6 ns, slow 70 C | startup |
+| power at 64,64 | at most 4.6 mW | 1.48 mW | | lo |
 | LO swing at the driver input | at least 95 % of vdd | 104 % | | lo |
 | LO swing at the driver input, every corner | at least 90 % of vdd | 104 % | 101 %, fast | lo |
 | buffer self-bias phase margin | at least 45 deg | 76.3 deg | 76.3 deg, typ | buffer_loop |
 | buffer bias settling after enable | at most 40 ns | 3.2 ns | 3.2 ns, slow | buffer_start |
 | decoder testbench failures | 0 | 0 (RTL and gates) | | logic |
 | decoder outputs unknown | 0 | 0 (RTL and gates) | | logic |
-| phase noise at 1 MHz, Leeson estimate (stretch) | at most -108 dBc/Hz | -115.4 dBc/Hz | -113.0 dBc/Hz, fast | pnoise |
-| drift at fixed codes (stretch) | at most 40 ppm/C | 77.9 ppm/C | 115 ppm/C, fast | drift |
+| phase noise at 1 MHz, Leeson estimate (stretch) | at most -108 dBc/Hz | PNOISE_TYP | | pnoise |
+| drift at fixed codes (stretch) | at most 40 ppm/C | DRIFT_TYP | | drift |
 
-The span bench converts both steps to Hz with the typical tank at each end (0.585 and 0.851 pF with the inductor's pull) at every corner, not with each corner's own oscillator frequency. At typ its ratio in Hz (2.531) lies within 0.4 % of the ratio in fF (2.541), so the tank capacitance of another corner moves it far less than that.
+The model's agreement row and the three rows of the logic flow are not built yet and stand in signoff/pending. The run also checks the planted fault in tests/faults/fine_bank_divider_swapped.patch, which swaps the sizes of the fine bank's series and shunt MIMs, and fine_span must miss with it. In that run the stretch rows gave no figure, because drift and pnoise then read a 2 to 6 ns window with fewer than ten whole cycles. Their window is now 2 to 7 ns, and the figures in the table come from `signoff sim signoff/haltank.toml drift pnoise --corner typ` after that change. They were not run at slow and fast in this session.
 
-The mismatch samples of fine_dnl run at the typical corner with fixed seeds. Without mismatch (`signoff sim signoff/haltank.toml fine_dnl --corner X --samples 0`) the rollover steps lie between 0.92 and 1.09 LSB at all three corners.
+The span bench converts both steps to Hz with the typical tank at each end (0.585 and 0.851 pF with the inductor's pull) at every corner, not with each corner's own oscillator frequency. With all units off it also prints the divider ratio (0.581 typ, 0.589 slow) and the capacitance of one bank node with everything on it (190.8 fF typ, 202.3 fF slow, 179.4 fF fast).
 
-The lo bench also prints the figures that guard the headroom and the device limits. At the operating point the fixed tail unit keeps 274 mV of V_SD over its V_DS,sat at typ and 92 mV at slow. The fine units' gates peak at 1.24 V at typ and 1.33 V at fast. With en low the IP draws 128 uA at typ, which is the reference branch, the PMOS gate replica and the bank bias dividers.
+The rollover rows run 20 fixed-seed mismatch samples at each corner. Without mismatch (`signoff sim signoff/haltank.toml fine_dnl --corner typ --samples 0`) the rollover steps lie between 0.936 and 1.067 LSB at typ.
 
-The stretch rows are estimates and gate nothing. The phase noise is a Leeson estimate: the carrier and swing come from the transient, the tank's Q and parallel resistance from a .noise run with the core off (where the output noise is 4kT Re Z), and the noise factor from a .noise run at the running bias, as the share of the inductor's loss in the total. The frequency rises with temperature, by 41 to 115 ppm/C, where the inductor's loss alone would pull it down by about 39 ppm/C. The next section gives the cause.
+The lo bench also prints the figures that guard the headroom and the device limits. At the operating point the fixed tail unit keeps 274 mV of V_SD over its V_DS,sat at typ and 92 mV at slow. The fine units' gates peak at 1.28 V at typ and 1.36 V at fast. With en low the IP draws 126 uA at typ (116 uA slow, 142 uA fast), which is the reference branch, the PMOS gate replica and the bias dividers.
+
+The stretch rows are estimates and gate nothing. The phase noise is a Leeson estimate: the carrier and swing come from the transient, the tank's Q and parallel resistance from a .noise run with the core off (where the output noise is 4kT Re Z), and the noise factor from a .noise run at the running bias, as the share of the inductor's loss in the total. The frequency rises with temperature where the inductor's loss alone would pull it down by about 39 ppm/C. The next section gives the cause.
+
+The crossings of supply, temperature and process that the locked corners leave out (ss cold at 1.32 V, ff hot at 1.08 V, sf and fs at both ends, and the passives set against the transistors) were run outside CI by `make crossed`. doc/crossed_corners.rst gives the outcome.
 
 ### Temperature drift
 
@@ -101,7 +105,7 @@ Two benches split the tank capacitance by block at 0 and 70 C, and neither has a
 | inductor winding | 20.0 / 20.0 fF | in the inductor's share | |
 | inductor loss | | | -42.1 |
 
-The figures come from `signoff sim signoff/haltank.toml drift_parts --corner typ` and `... drift_running --corner typ` on the schematic, at amplitude code 4 (0.8 mA). The running oscillator moved from 2.409188 to 2.422363 GHz, +77.9 ppm/C, as the drift row reads. At the operating point the coarse bank changes by less than 0.3 fF at codes 0, 64 and 127 and the fine bank by less than 0.1 fF at codes 0, 64 and 127, although an off coarse plate rises from 0.81 to 0.90 V.
+The figures come from `signoff sim signoff/haltank.toml drift_parts --corner typ` and `... drift_running --corner typ` on the schematic fine array, before it was drawn, at amplitude code 4 (0.8 mA). drift_running keeps its own start, the first cut's 0.2 V offset, and compares two runs that start alike. The running oscillator moved from 2.409188 to 2.422363 GHz, +77.9 ppm/C, as the drift row reads. At the operating point the coarse bank changes by less than 0.3 fF at codes 0, 64 and 127 and the fine bank by less than 0.1 fF at codes 0, 64 and 127, although an off coarse plate rises from 0.81 to 0.90 V.
 
 The drift is the core's, and it is a large-signal effect. At the operating point the core loses only 2.6 fF from 0 to 70 C, but in the running oscillator it loses 11.9 fF. At 0.8 mA the core works at its voltage limit. At 0 C the differential swing is 0.75 V peak with the tank common mode at 0.393 V, so each tank node runs from about 20 mV up to 0.77 V, past the tail node at 0.71 V. Near that peak the PMOS pair is in triode, where its gate-drain capacitance is large and reaches the opposite tank node through the gate coupling. The inductor's series loss grows with temperature and the tail current does not, so the swing falls to 0.61 V at 70 C, the common mode to 0.367 V, and less of each cycle is spent in triode. The drift therefore follows the tail current. With 100 uA tail units, drift_running at typ gave +11.9, +77.9 and +119.9 ppm/C at amplitude codes 1, 4 and 7 (0.5, 0.8 and 1.1 mA).
 
@@ -169,9 +173,9 @@ signoff/fine_array.toml also plants tests/faults/b2_unit_on_bn.patch, which move
 
 The project needs the sign-off command `signoff`, which is installed on the build machine and is not part of this repository. `make test` runs the pytest cases and then `signoff run` on each configuration in signoff/. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, with its reason, and the design is not signed off.
 
-signoff/haltank.toml is of kind models and includes signoff/haltank.limits.toml, a copy of the locked limits that is never edited here. Its leaf cells are listed in [library], and the parents (fine_bank, haltank) are included by the decks.
+signoff/haltank.toml is of kind models and includes signoff/haltank.limits.toml, a copy of the locked limits that is never edited here. Its leaf cells are listed in [library], and the parents (fine_bank, haltank) are included by the decks. fine_array has its layout key there, so every bench simulates the extracted array. signoff/fine_array.toml, of kind analog, judges the drawn array alone.
 
-Still open, as signoff/pending lists: the Verilog-A model and its agreement row, the counter-based code search with its testbench and OpenROAD flow, the oscillator rows on the extracted fine array, the recorded coarse hop, the datasheet, three of the four planted faults and the frequency settling noted above.
+Still open, as signoff/pending lists: the Verilog-A model and its agreement row, the counter-based code search with its testbench and OpenROAD flow, the recorded coarse hop, the datasheet, the planted faults of the model and the logic, the frequency settling and the bias of the coarse bank's off plates.
 
 ## Building
 
@@ -180,15 +184,19 @@ Still open, as signoff/pending lists: the Verilog-A model and its agreement row,
 | `make` | synthesises the fine decoder and runs `make results` |
 | `make decoder` | Yosys synthesis of rtl/fine_decoder.sv to sg13g2 cells, written to build/fine_decoder.sp in the kit's port order by tools/spice_netlist.py |
 | `make logic` | the Icarus testbench tb/fine_decoder_tb.sv on the RTL and on the synthesised netlist |
-| `make results` | code sweeps and start-up at typ (needs matplotlib) |
+| `make results` | code sweeps and start-up at typ |
 | `make step-check` | step-halving record of every oscillator bench |
+| `make settle-check` | window against late readings of cover_off and track, and the frequency settling time after enable, at each corner; writes doc/settle_check.csv |
+| `make crossed` | short benches at the crossed corners, outside CI; writes doc/crossed_corners.csv |
 | `make layout` | draws the fine array to build/gds/fine_array.gds with $PYTHON_EXE, a Python with the klayout module |
 | `make layout-png` | also redraws doc/fine_array.png |
 | `make test` | pytest, then `signoff run` on every configuration |
 
-The tools are the ones on the build machine: ngspice with the kit's OSDI models, Yosys with read_slang, Icarus Verilog, and Python 3 with NumPy and pytest. The PDK is found under PDK_ROOT (default /opt/pdk).
+The tools are the ones on the build machine: ngspice with the kit's OSDI models, Yosys with read_slang, Icarus Verilog, Magic and Netgen (through signoff), and KLayout's Python module in $PYTHON_EXE. The PDK is found under PDK_ROOT (default /opt/pdk). The Python packages (NumPy, pytest, matplotlib) are pinned in requirements.txt, which `make` and .ci/run install.
 
 ## Documents
 
 - doc/design_review.rst: the design review of the architecture, with each case, its fix and the run that covers it.
 - doc/failures.rst: design failures met so far, with cause and fix.
+- doc/crossed_corners.rst: the short benches at the crossed corners.
+- doc/settle_check.csv, doc/step_check.csv, doc/sweep_typ.csv: records written by their make targets.
