@@ -62,12 +62,12 @@ layout-png: layout
 
 # RESULTS AT TYPICAL
 # Start-up and code sweeps through signoff sim; writes doc/sweep_typ.csv and two plots.
-results: decoder $(PACKAGES)
+results: decoder layout $(PACKAGES)
 	$(PYTHON) tools/sweep.py
 
 # TRANSIENT STEP
 # Every oscillator bench at typical with its maximum step halved; writes doc/step_check.csv.
-step-check: decoder $(PACKAGES)
+step-check: decoder layout $(PACKAGES)
 	$(PYTHON) tools/step_check.py
 
 # FREQUENCY SETTLING
