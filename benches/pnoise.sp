@@ -12,9 +12,10 @@ set wr_vecnames
 * DEVICE NOISE AT THE RUNNING BIAS
 * The node saves above would starve the noise runs, so they are dropped first.
 * A summary point per step keeps each device's contribution, here the inductor's loss.
+* The spectrum is the plot before the integrated one, whose number depends on the runs before.
 delete all
 noise v(xdut.tp, xdut.tn) iref lin 101 2.0g 3.0g 1
-setplot noise1
+setplot previous
 wrdata noise_on.txt onoise_spectrum onoise_r.xdut.xinductor.r1 onoise_r.xdut.xinductor.r2
 
 * PASSIVE TANK
@@ -23,7 +24,7 @@ alterparam en_at = 1
 reset
 delete all
 noise v(xdut.tp, xdut.tn) iref lin 251 2.0g 3.0g 1
-setplot noise3
+setplot previous
 wrdata noise_off.txt onoise_spectrum onoise_r.xdut.xinductor.r1 onoise_r.xdut.xinductor.r2
 rusage time
 .endc

@@ -76,8 +76,8 @@ The figures below come from one `signoff run signoff/haltank.toml` over typ (tt,
 | buffer bias settling after enable | at most 40 ns | 3.2 ns | 3.2 ns, slow | buffer_start |
 | decoder testbench failures | 0 | 0 (RTL and gates) | | logic |
 | decoder outputs unknown | 0 | 0 (RTL and gates) | | logic |
-| phase noise at 1 MHz, Leeson estimate (stretch) | at most -108 dBc/Hz | PNOISE_TYP | | pnoise |
-| drift at fixed codes (stretch) | at most 40 ppm/C | DRIFT_TYP | | drift |
+| phase noise at 1 MHz, Leeson estimate (stretch) | at most -108 dBc/Hz | -115.7 dBc/Hz | | pnoise |
+| drift at fixed codes (stretch) | at most 40 ppm/C | 85.1 ppm/C (2.4175 GHz at 0 C, 2.4320 GHz at 70 C) | | drift |
 
 The model's agreement row and the three rows of the logic flow are not built yet and stand in signoff/pending. The run also checks the planted fault in tests/faults/fine_bank_divider_swapped.patch, which swaps the sizes of the fine bank's series and shunt MIMs, and fine_span must miss with it. In that run the stretch rows gave no figure, because drift and pnoise then read a 2 to 6 ns window with fewer than ten whole cycles. Their window is now 2 to 7 ns, and the figures in the table come from `signoff sim signoff/haltank.toml drift pnoise --corner typ` after that change. They were not run at slow and fast in this session.
 
