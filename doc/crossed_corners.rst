@@ -9,16 +9,18 @@ fs, and the passive corners wcs and bcs. We ran the short benches of each
 block once at the crossings that the locked corners leave out. These runs are
 outside CI and gate nothing, and the locked corners are unchanged.
 
-Every run is a schematic simulation through `signoff sim` with the kit's
-junction areas and the estimated wire loads in the cells. The fine array is
-the schematic array of 127 separate units per side. Nothing is drawn or
-extracted.
+The first table below was made on the first cut: schematic simulations
+through `signoff sim` with the kit's junction areas, the estimated wire loads
+in the cells and the schematic fine array, with the oscillator benches read
+over 3 to 9 ns after a large start-up kick. The coverage ends were run again
+on the final design (drawn and extracted fine array, settled start) and are
+given in their own section.
 
 Crossings
 ---------
 
 tools/crossed_corners.py writes build/crossed.toml, which includes
-signoff/haltank.toml and adds one corner per crossing and the cover_off_late
+signoff/haltank.toml and adds one corner per crossing and, on the first cut, the cover_off_late
 bench. `signoff validate` accepts it, and `signoff sim` runs its benches at
 the added corners like the locked ones.
 
@@ -90,7 +92,7 @@ the added corners like the locked ones.
      - 1.32
      - 0
      - wcs
-     - cover_off, cover_off_late
+     - cover_off
 
 The bank and buffer benches (span, fine_dnl with `--samples 0`, buffer_loop
 and buffer_start) run at the first eight crossings. The coverage and start-up
@@ -111,9 +113,10 @@ swing grows with the supply, so coverage runs at both supplies there:
   at 1.08 V). The tank swings 1.54 Vpp there against 1.51 Vpp, and the larger
   swing adds capacitance.
 
-benches/cover_off_late.sp is the cover_off deck with its window moved to 24 to
-30 ns, after the PMOS gate bias has recovered from the onset step. It runs at
-the heaviest all-off crossing only, because a 30 ns run costs about 7 CPU-minutes.
+At the heaviest all-off crossing the first cut's cover_off deck was also read
+over 24 to 30 ns with a deck of its own, because its 3 to 9 ns window read
+high. The oscillator benches now start from a settled state, which made that
+deck unnecessary, and it was removed.
 
 Results
 -------
@@ -214,45 +217,82 @@ coverage window itself is narrow. The heaviest all-off tank and the lightest
 all-on tank leave 2.5460/2.3317 = 1.092 between them, against the 2.55/2.35 =
 1.085 that the limits need.
 
-We trimmed the padding MIM in cells/haltank.sp from 13.5 um to 13.36 um
-(276 to 270 fF at typical). That centres the window between the two ends and
-widens it slightly, because it removes fixed capacitance only. Each figure
-below is one `signoff sim` run on the schematic.
+A trim of the padding MIM in cells/haltank.sp from 13.5 um to 13.36 um
+(276 to 270 fF at typical) centred the window and was tried on the first cut.
+Each figure below is one `signoff sim` run on the schematic.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench and corner
-     - Limit
-     - Padding 13.5 um
-     - Padding 13.36 um
-   * - cover_off_late, ff_wcs_cold_high
-     - at least 2.55 GHz
+   * - Run
+     - Before
+     - After
+   * - cover_off over 24 to 30 ns, ff, wcs, 1.32 V, 0 C
      - 2.5460 GHz
      - 2.5577 GHz
-   * - cover_off, ff_wcs_cold_high, 0 C
-     - at least 2.55 GHz
+   * - cover_off, same crossing
      - 2.5547 GHz
      - 2.5666 GHz
-   * - cover_on, ss_bcs_hot_low, 70 C
-     - at most 2.35 GHz
+   * - cover_on, ss, bcs, 1.08 V, 70 C
      - 2.3317 GHz
      - 2.3394 GHz
-   * - cover_on, fast, 70 C
-     - at most 2.35 GHz
+   * - cover_on, locked fast, 70 C
      - 2.2992 GHz
      - 2.3066 GHz
 
-The runs after the trim were::
+The trim was not kept. Drawing the fine array took the shunt MIM of the fine
+bank from 181 to 123 fF, which removes about 6.7 fF from the tank at all off,
+as much as the trim did. Both together would have moved the lightest all-on
+tank to within a few MHz of 2.35 GHz.
 
-    signoff sim build/crossed.toml cover_off_late --corner ff_wcs_cold_high
-    signoff sim build/crossed.toml cover_off --corner ff_wcs_cold_high --at temp=0
-    signoff sim build/crossed.toml cover_on --corner ss_bcs_hot_low --at temp=70
-    signoff sim signoff/haltank.toml cover_on --corner fast --at temp=70
+Coverage ends on the final design
+---------------------------------
 
-The late all-off figure now keeps 0.30 % and the worst all-on figure 0.45 %.
-doc/crossed_corners.csv was made before the trim, so its oscillator figures
-are those of the 13.5 um padding.
+The four crossings of the passives against the transistors were run again on
+the final design, with the drawn fine array extracted, the 123 fF shunt MIM,
+the 13.5 um padding and the settled start of the oscillator benches, by
+`make crossed CROSSING=ss_bcs_hot_low,ss_bcs_hot_high,ff_wcs_cold_low,ff_wcs_cold_high`
+(13 runs, 31.8 CPU-minutes, 14.5 minutes of wall time on a shared machine).
+Their rows in doc/crossed_corners.csv are from that run, and the rows of the
+other crossings are still the first cut's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Row
+     - Limit
+     - Final design
+   * - ss, bcs, 1.08 V, 70 C
+     - coverage, all caps on
+     - at most 2.35 GHz
+     - 2.3425 GHz
+   * - ss, bcs, 1.32 V, 70 C
+     - coverage, all caps on
+     - at most 2.35 GHz
+     - 2.3351 GHz
+   * - ff, wcs, 1.08 V, 0 C
+     - coverage, all caps off
+     - at least 2.55 GHz
+     - 2.5662 GHz
+   * - ff, wcs, 1.32 V, 0 C
+     - coverage, all caps off
+     - at least 2.55 GHz
+     - 2.5593 GHz
+   * - ss, bcs, 1.08 V, 70 C
+     - fine span
+     - at least 2
+     - 2.61
+   * - ff, wcs, 1.08 V, 0 C
+     - fine span
+     - at least 2
+     - 2.46
+
+Both ends are met and keep about 0.3 % each. The window between the lightest
+all-on tank and the heaviest all-off tank is 2.5593/2.3425 = 1.093 against
+the 1.085 that the limits need, so there is little left to trade between
+them. At ss, bcs, 1.08 V and 70 C the lo bench also gives 100.8 % of vdd of
+LO swing, 102 mV of tail margin and a peak unit gate voltage of 1.16 V.
 
 Not run
 -------
