@@ -12,7 +12,7 @@
 .csparam read_from={read_from} run_stop={run_stop}
 
 * SETTLED START
-* Every run starts from the oscillator's own steady state. A 70 mV differential kick holds
+* Every run starts close to the oscillator's steady state. A 70 mV differential kick holds
 * about the tank's final energy in the inductor, because a larger one overshoots and charges
 * every coupling capacitor away from its settled level. The kick is centred on the running
 * common mode, and each AC-coupled node starts at its DC level plus its share of the kick.
