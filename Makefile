@@ -79,7 +79,7 @@ settle-check: decoder layout $(PACKAGES)
 # CROSSED CORNERS
 # Short benches at the supply, temperature and passive crossings beyond the locked
 # corners, outside CI; writes doc/crossed_corners.csv. CROSSING=a,b reruns those alone.
-crossed: decoder layout
+crossed: decoder layout $(PACKAGES)
 	$(PYTHON) tools/crossed_corners.py $(if $(CROSSING),--crossing $(CROSSING))
 
 # CHECKS

@@ -24,7 +24,7 @@ def simulate(job):
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         sys.exit(f"settle_check: {' '.join(command)} failed:\n{result.stdout}{result.stderr}")
-    folders = [os.path.join(root) for root, _, files in os.walk(os.path.join(out, "spec", bench))
+    folders = [root for root, _, files in os.walk(os.path.join(out, "spec", bench))
                if "run.sp" in files]
     if len(folders) != 1:
         sys.exit(f"settle_check: {len(folders)} run folders under {out}, one expected")
