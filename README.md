@@ -111,7 +111,7 @@ The drift is the core's, and it is a large-signal effect. At the operating point
 
 ### Code sweeps and start-up at typical
 
-`make results` runs the frequency against code and the start-up transient at typ through `signoff sim` and writes doc/sweep_typ.csv, doc/sweep_typ.png and doc/startup_typ.png. The coarse sweep (fine 64) runs from 2.653 GHz at code 0 to 2.231 GHz at 127, and the fine sweep (coarse 64) from 2.4208 to 2.4121 GHz, monotonic, with 74.5 kHz per code at the low end and 63.1 kHz at the high end as the divider ratio falls.
+`make results` runs the frequency against code and the start-up transient at typ through `signoff sim` and writes doc/sweep_typ.csv, doc/sweep_typ.png and doc/startup_typ.png, with the extracted fine array. The sweeps read the 2 to 7 ns window. The coarse sweep (fine 64) runs from 2.661 GHz at code 0 to 2.240 GHz at 127, and the fine sweep (coarse 64) from 2.4294 to 2.4205 GHz, monotonic, with 75.3 kHz per code at the low end and 64.9 kHz at the high end as the divider ratio falls. It took 21.8 minutes and 95 CPU-minutes on 8 cores shared with other simulations.
 
 ![frequency against code](doc/sweep_typ.png)
 
