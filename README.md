@@ -129,7 +129,7 @@ SETTLE_RESULTS
 
 doc/step_check.csv is the step-halving record of the first cut's benches (3 to 9 ns window). Every frequency moved by 27 to 39 ppm when the maximum step was halved from 1.5 to 0.75 ps, under the 50 ppm that the step must hold, and the start-up times did not move. The measured run keeps the same 1.5 ps step. The record was not run again on the settled start.
 
-RUN_BUDGET
+A whole `signoff run signoff/haltank.toml` took 31.4 minutes and 190 CPU-minutes on 8 cores, measured while `make settle-check` ran three simulations beside it. ngspice's own analysis time was 128 CPU-minutes: cover_on and cover_off 59, track 14, lo 13, drift 5 and the six 20 ns start-up runs 37. One oscillator run costs 200 to 380 CPU-seconds (the 8 ns settling run at 4 ps and the 13.5 ns measured run at 1.5 ps), over its 2-minute budget, and the whole run is over the 150 CPU-minutes budgeted, which signoff/pending lists. `signoff run signoff/fine_array.toml` takes under a minute.
 
 ## Drawn fine array
 
