@@ -16,23 +16,38 @@ TOLERANCE = 40e-6
 ENABLE = 1e-9
 
 
-def simulate(job):
-    """One signoff sim in a folder of its own; returns the folder of its single run."""
+def command_of(job):
     bench, corner, label, extra = job
     out = os.path.join(RUNS, corner, bench, label)
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", out] + extra
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
-        sys.exit(f"settle_check: {' '.join(command)} failed:\n{result.stdout}{result.stderr}")
+    return ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", out] + extra
+
+
+def run_folder(job):
+    """The folder of the job's single run."""
+    bench, corner, label, _ = job
+    out = os.path.join(RUNS, corner, bench, label)
     folders = [root for root, _, files in os.walk(os.path.join(out, "spec", bench))
-               if "run.sp" in files]
+               if "post.log" in files]
     if len(folders) != 1:
-        sys.exit(f"settle_check: {len(folders)} run folders under {out}, one expected")
-    print(" ".join(command), flush=True)
+        sys.exit(f"settle_check: {len(folders)} finished runs under {out}, one expected")
     return folders[0]
 
 
+def simulate(job):
+    """One signoff sim in a folder of its own; returns the folder of its single run."""
+    command = command_of(job)
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        sys.exit(f"settle_check: {' '.join(command)} failed:\n{result.stdout}{result.stderr}")
+    print(" ".join(command), flush=True)
+    return run_folder(job)
+
+
 def main():
+    # --table writes the table from the runs already in build/settle
+    table_only = sys.argv[1:] == ["--table"]
+    if sys.argv[1:] and not table_only:
+        sys.exit("usage: settle_check.py [--table]")
     jobs = []
     for corner, temperature in CORNERS.items():
         for cold_or_hot in (0, 70):
@@ -42,8 +57,11 @@ def main():
         jobs.append(("track", corner, "window", []))
         jobs.append(("track", corner, "late", LATE))
         jobs.append(("startup", corner, "long", START + ["--at", f"temp={temperature}"]))
-    with ThreadPoolExecutor(3) as pool:
-        folders = dict(zip([job[:3] for job in jobs], pool.map(simulate, jobs)))
+    if table_only:
+        folders = {job[:3]: run_folder(job) for job in jobs}
+    else:
+        with ThreadPoolExecutor(3) as pool:
+            folders = dict(zip([job[:3] for job in jobs], pool.map(simulate, jobs)))
 
     rows = []
     for corner in CORNERS:
