@@ -125,7 +125,17 @@ The first cut started every run with a 0.2 V offset held across the inductor, wh
 
 `make settle-check` runs cover_off and track at each corner twice, once as signoff runs them and once read over 24 to 29 ns, and a 60 ns start-up at codes 64,64 that gives the time after enable until the frequency holds within 40 ppm. It writes doc/settle_check.csv.
 
-SETTLE_RESULTS
+The record, `make settle-check` on the extracted array, with the 60 ns start-up runs analysed from the same folders:
+
+| corner | cover_off 0 C | cover_off 70 C | track fine 0 | track fine 127 | track step |
+|---|---|---|---|---|---|
+| typ | +78 ppm | +89 ppm | +72 ppm | +67 ppm | +0.14 % |
+| slow | +69 ppm | +53 ppm | -47 ppm | -48 ppm | +0.01 % |
+| fast | -149 ppm | -52 ppm | +34 ppm | +34 ppm | +0.01 % |
+
+Each figure is the window's reading against the same run read over 24 to 29 ns, held to 100 ppm (the track step to 1 %). The track step holds at every corner, and so does every frequency but all off at fast and 0 C, whose window reads 149 ppm low. That case stays in signoff/pending.
+
+After enable the frequency does not come within 40 ppm of its final value in a 60 ns run at any corner. At codes 64,64 it comes within 1000 ppm 24 ns after enable at typ (27 C), 34 ns at slow (0 C) and 15 ns at fast (70 C), and within 200 ppm after 38 ns at typ and 35 ns at fast. Between 40 to 50 ns and 50 to 61 ns it still moves by 125 ppm at typ, 525 ppm at slow and -98 ppm at fast. Enable lifts the tank's common mode by about 0.4 V, which the coupling capacitors carry onto the PMOS gates, and their 22 kohm bias recovers with a time constant near 13 ns. A longer run is needed to give the settling time to 40 ppm.
 
 doc/step_check.csv is the step-halving record of the first cut's benches (3 to 9 ns window). Every frequency moved by 27 to 39 ppm when the maximum step was halved from 1.5 to 0.75 ps, under the 50 ppm that the step must hold, and the start-up times did not move. The measured run keeps the same 1.5 ps step. The record was not run again on the settled start.
 
