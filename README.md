@@ -76,10 +76,10 @@ The figures below come from one `signoff run signoff/haltank.toml` over typ (tt,
 | buffer bias settling after enable | at most 40 ns | 3.2 ns | 3.2 ns, slow | buffer_start |
 | decoder testbench failures | 0 | 0 (RTL and gates) | | logic |
 | decoder outputs unknown | 0 | 0 (RTL and gates) | | logic |
-| phase noise at 1 MHz, Leeson estimate (stretch) | at most -108 dBc/Hz | -115.7 dBc/Hz | | pnoise |
-| drift at fixed codes (stretch) | at most 40 ppm/C | 85.1 ppm/C (2.4175 GHz at 0 C, 2.4320 GHz at 70 C) | | drift |
+| phase noise at 1 MHz, Leeson estimate (stretch) | at most -108 dBc/Hz | -115.7 dBc/Hz | -113.4 dBc/Hz, fast | pnoise |
+| drift at fixed codes (stretch) | at most 40 ppm/C | 85.1 ppm/C (2.4175 GHz at 0 C, 2.4320 GHz at 70 C) | 114.7 ppm/C, fast (48.1 slow) | drift |
 
-The model's agreement row and the three rows of the logic flow are not built yet and stand in signoff/pending. The run also checks the planted fault in tests/faults/fine_bank_divider_swapped.patch, which swaps the sizes of the fine bank's series and shunt MIMs, and fine_span must miss with it. In that run the stretch rows gave no figure, because drift and pnoise then read a 2 to 6 ns window with fewer than ten whole cycles. Their window is now 2 to 7 ns, and the figures in the table come from `signoff sim signoff/haltank.toml drift pnoise --corner typ` after that change. They were not run at slow and fast in this session.
+The model's agreement row and the three rows of the logic flow are not built yet and stand in signoff/pending. The run also checks the planted fault in tests/faults/fine_bank_divider_swapped.patch, which swaps the sizes of the fine bank's series and shunt MIMs, and fine_span must miss with it. In that run the stretch rows gave no figure, because drift and pnoise then read a 2 to 6 ns window with fewer than ten whole cycles. Their window is now 2 to 7 ns, and their figures in the table come from the same run in .ci/run on a clean clone after that change, whose other rows gave the same figures.
 
 The span bench converts both steps to Hz with the typical tank at each end (0.585 and 0.851 pF with the inductor's pull) at every corner, not with each corner's own oscillator frequency. With all units off it also prints the divider ratio (0.581 typ, 0.589 slow) and the capacitance of one bank node with everything on it (190.8 fF typ, 202.3 fF slow, 179.4 fF fast).
 
@@ -139,7 +139,7 @@ After enable the frequency does not come within 40 ppm of its final value in a 6
 
 doc/step_check.csv is the step-halving record of the first cut's benches (3 to 9 ns window). Every frequency moved by 27 to 39 ppm when the maximum step was halved from 1.5 to 0.75 ps, under the 50 ppm that the step must hold, and the start-up times did not move. The measured run keeps the same 1.5 ps step. The record was not run again on the settled start.
 
-A whole `signoff run signoff/haltank.toml` took 31.4 minutes and 190 CPU-minutes on 8 cores, measured while `make settle-check` ran three simulations beside it. ngspice's own analysis time was 128 CPU-minutes: cover_on and cover_off 59, track 14, lo 13, drift 5 and the six 20 ns start-up runs 37. One oscillator run costs 200 to 380 CPU-seconds (the 8 ns settling run at 4 ps and the 13.5 ns measured run at 1.5 ps), over its 2-minute budget, and the whole run is over the 150 CPU-minutes budgeted, which signoff/pending lists. `signoff run signoff/fine_array.toml` takes under a minute.
+A whole `signoff run signoff/haltank.toml` took 31.4 minutes and 190 CPU-minutes on 8 cores, measured while `make settle-check` ran three simulations beside it. .ci/run on a clean clone, with nothing else running, took 26.8 minutes and 187 CPU-minutes (user time) in all, pytest and signoff/fine_array.toml included. ngspice's own analysis time was 128 CPU-minutes: cover_on and cover_off 59, track 14, lo 13, drift 5 and the six 20 ns start-up runs 37. One oscillator run costs 200 to 380 CPU-seconds (the 8 ns settling run at 4 ps and the 13.5 ns measured run at 1.5 ps), over its 2-minute budget, and the whole run is over the 150 CPU-minutes budgeted, which signoff/pending lists. `signoff run signoff/fine_array.toml` takes under a minute.
 
 ## Drawn fine array
 
