@@ -121,6 +121,14 @@ Whole oscillator
   63 to 64 step reached 3.8 fF, which took fine_span at slow to 1.35. The
   change was reverted, and the plate bias is listed in signoff/pending.
 
+- drift and pnoise first read a 2 to 6 ns window, which holds only eight
+  whole cycles, so the frequency reader refused them and the whole run gave
+  no stretch figure. They now read 2 to 7 ns, ten cycles at 2.2 GHz.
+- pnoise selected its noise spectrum as the plot named noise1. ngspice
+  numbers plots by the analyses before them, so after the settling and
+  measured runs that name was gone. It now takes the plot before the
+  integrated one.
+
 Drawn fine array
 ----------------
 
