@@ -13,7 +13,9 @@ set wr_vecnames
 * The node saves above would starve the noise runs, so they are dropped first.
 * A summary point per step keeps each device's contribution, here the inductor's loss.
 * The spectrum is the plot before the integrated one, whose number depends on the runs before.
+* ngspice has no noise analysis on KLU, so the noise runs go back to the sparse solver.
 delete all
+option sparse
 noise v(xdut.tp, xdut.tn) iref lin 101 2.0g 3.0g 1
 setplot previous
 wrdata noise_on.txt onoise_spectrum onoise_r.xdut.xinductor.r1 onoise_r.xdut.xinductor.r2
@@ -23,6 +25,7 @@ wrdata noise_on.txt onoise_spectrum onoise_r.xdut.xinductor.r1 onoise_r.xdut.xin
 alterparam en_at = 1
 reset
 delete all
+option sparse
 noise v(xdut.tp, xdut.tn) iref lin 251 2.0g 3.0g 1
 setplot previous
 wrdata noise_off.txt onoise_spectrum onoise_r.xdut.xinductor.r1 onoise_r.xdut.xinductor.r2

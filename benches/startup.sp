@@ -7,9 +7,14 @@
 .param amp=4 coarse=127 fine=127 en_at=1n
 .param kick=0
 
-* The slowest corner holds 0.5 Vpp by about 12 ns, which leaves 18 cycles of check.
-.param startup_stop=20n
+* The slowest corner holds 0.5 Vpp by about 12.6 ns, which leaves 12 cycles of check.
+.param startup_stop=18n
 .csparam startup_stop={startup_stop}
+
+* STEP
+* The swing's envelope sets the start-up time, and the phase error of a 3 ps step does
+* not move it. Halving the step to 1.5 ps left it within one cycle.
+.param max_step=3p
 
 * 1 mV differential imbalance about the operating point with en low
 .ic v(xdut.tp)={kick + 0.5m} v(xdut.tn)={kick - 0.5m}

@@ -121,6 +121,15 @@ Whole oscillator
   63 to 64 step reached 3.8 fF, which took fine_span at slow to 1.35. The
   change was reverted, and the plate bias is listed in signoff/pending.
 
+- With the settled start and the extracted array, the whole signoff run took
+  187 CPU-minutes against its budget of 150. The cover_off deck at typ and
+  0 C, run directly in ngspice with `rusage all`, showed why. The measured run
+  at 1.5 ps spent 160 of its 405 CPU-seconds factorising the matrix with
+  ngspice's default sparse solver, seven times as much per iteration as the
+  4 ps settling run of the same circuit (5 of 54). With KLU (option klu in the
+  [spice] options of both configurations) the run took 208 CPU-seconds and
+  gave the same frequency to within 0.001 ppm. The start-up runs, which were
+  not slowed in this way, now take a 3 ps step and stop at 18 ns.
 - drift and pnoise first read a 2 to 6 ns window, which holds only eight
   whole cycles, so the frequency reader refused them and the whole run gave
   no stretch figure. They now read 2 to 7 ns, ten cycles at 2.2 GHz.
