@@ -11,6 +11,8 @@ import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
+from signoff_runs import figures
+
 BASE = "signoff/haltank.toml"
 LIMITS = "signoff/haltank.limits.toml"
 CONFIG = "build/crossed.toml"
@@ -77,7 +79,6 @@ DESIGN_BOUNDS = {
 
 LINE = re.compile(r"^(\w+) (\w+)[^:]*: (.*)$")
 PAIR = re.compile(r"(\w+)=(\S+?)(?:,|$)")
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 def corner_config():
@@ -154,11 +155,7 @@ def post_figures(folder):
     """Figures of the post scripts at full precision, where the bench has one."""
     values = {}
     for path in glob.glob(os.path.join(folder, "spec", "*", "*", "post.log")):
-        with open(path) as handle:
-            for line in handle:
-                match = FIGURE.match(line.strip())
-                if match:
-                    values[match.group(1)] = float(match.group(2))
+        values.update(figures(os.path.dirname(path)))
     return values
 
 

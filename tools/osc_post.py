@@ -44,10 +44,15 @@ def startup():
     print(f"time_ns = {delay * 1e9:.3f}")
 
 
+def ppm_per_c(cold, hot):
+    """Frequency change from 0 to 70 C in ppm of the mean per degree."""
+    return (hot - cold) / (0.5 * (hot + cold)) / 70 * 1e6
+
+
 def drift():
     cold = tank_frequency("osc0.txt")
     hot = tank_frequency("osc1.txt")
-    ppm = abs(hot - cold) / (0.5 * (hot + cold)) / 70 * 1e6
+    ppm = abs(ppm_per_c(cold, hot))
     print(f"f_0c_ghz = {cold / 1e9:.6f}")
     print(f"f_70c_ghz = {hot / 1e9:.6f}")
     print(f"ppm_per_c = {ppm:.2f}")
@@ -85,7 +90,7 @@ def running_parts():
         print(f"{block}_ppm_per_c = {ppm:.2f}")
 
     # the inductor's share is whatever the capacitors leave, mostly its loss
-    measured = (carriers[70] - carriers[0]) / (0.5 * (carriers[70] + carriers[0])) / 70 * 1e6
+    measured = ppm_per_c(carriers[0], carriers[70])
     balance = sum(shares[block, 0] for block in TANK_BLOCKS) + shares["inductor", 0]
     print(f"tank_ff = {tank * 1e15:.3f}")
     print(f"f_0c_ghz = {carriers[0] / 1e9:.6f}")
