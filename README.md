@@ -137,7 +137,7 @@ Each figure is the window's reading against the same run read over 24 to 29 ns, 
 
 After enable the frequency does not come within 40 ppm of its final value in a 60 ns run at any corner. At codes 64,64 it comes within 1000 ppm 24 ns after enable at typ (27 C), 34 ns at slow (0 C) and 15 ns at fast (70 C), and within 200 ppm after 38 ns at typ and 35 ns at fast. Between 40 to 50 ns and 50 to 61 ns it still moves by 125 ppm at typ, 525 ppm at slow and -98 ppm at fast. Enable lifts the tank's common mode by about 0.4 V, which the coupling capacitors carry onto the PMOS gates, and their 22 kohm bias recovers with a time constant near 13 ns. A longer run is needed to give the settling time to 40 ppm.
 
-doc/step_check.csv is the step-halving record of the first cut's benches (3 to 9 ns window). Every frequency moved by 27 to 39 ppm when the maximum step was halved from 1.5 to 0.75 ps, under the 50 ppm that the step must hold, and the start-up times did not move. The measured run keeps the same 1.5 ps step. The record was not run again on the settled start.
+doc/step_check.csv is the step-halving record of every oscillator bench at typ on the extracted array, written by `make step-check`. Halving the maximum step from 1.5 to 0.75 ps moved every frequency by 28 to 38 ppm, under the 50 ppm that the step must hold. Halving the start-up bench's 3 ps step to 1.5 ps left both start-up times unchanged (3.215 ns at 0 C, 3.680 ns at 70 C). Its CPU times were taken with seven to nine simulations sharing the 8 cores.
 
 A whole `signoff run signoff/haltank.toml` took 31.4 minutes and 190 CPU-minutes on 8 cores, measured while `make settle-check` ran three simulations beside it. .ci/run on a clean clone, with nothing else running, took 26.8 minutes and 187 CPU-minutes (user time) in all, pytest and signoff/fine_array.toml included. ngspice's own analysis time was 128 CPU-minutes: cover_on and cover_off 59, track 14, lo 13, drift 5 and the six 20 ns start-up runs 37. One oscillator run costs 200 to 380 CPU-seconds (the 8 ns settling run at 4 ps and the 13.5 ns measured run at 1.5 ps), over its 2-minute budget, and the whole run is over the 150 CPU-minutes budgeted, which signoff/pending lists. `signoff run signoff/fine_array.toml` takes under a minute.
 
