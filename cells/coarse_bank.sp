@@ -1,21 +1,41 @@
 .subckt coarse_bank tp tn c0 c1 c2 c3 c4 c5 c6 vdd vss
 
 * BIT DRIVERS
-* off_k carries the plate bias of bit k (vdd when off, vss when on), on_k the switch gates.
-xdrvoff0 off0 c0 vdd vss sg13g2_inv_1
-xdrvon0 on0 off0 vdd vss sg13g2_inv_1
-xdrvoff1 off1 c1 vdd vss sg13g2_inv_1
-xdrvon1 on1 off1 vdd vss sg13g2_inv_1
-xdrvoff2 off2 c2 vdd vss sg13g2_inv_1
-xdrvon2 on2 off2 vdd vss sg13g2_inv_1
-xdrvoff3 off3 c3 vdd vss sg13g2_inv_1
-xdrvon3 on3 off3 vdd vss sg13g2_inv_1
-xdrvoff4 off4 c4 vdd vss sg13g2_inv_1
-xdrvon4 on4 off4 vdd vss sg13g2_inv_1
-xdrvoff5 off5 c5 vdd vss sg13g2_inv_1
-xdrvon5 on5 off5 vdd vss sg13g2_inv_1
-xdrvoff6 off6 c6 vdd vss sg13g2_inv_1
-xdrvon6 on6 off6 vdd vss sg13g2_inv_1
+* idle_k is high while bit k is off, and on_k drives its switch gate.
+xdrvidle0 idle0 c0 vdd vss sg13g2_inv_1
+xdrvon0 on0 idle0 vdd vss sg13g2_inv_1
+xdrvidle1 idle1 c1 vdd vss sg13g2_inv_1
+xdrvon1 on1 idle1 vdd vss sg13g2_inv_1
+xdrvidle2 idle2 c2 vdd vss sg13g2_inv_1
+xdrvon2 on2 idle2 vdd vss sg13g2_inv_1
+xdrvidle3 idle3 c3 vdd vss sg13g2_inv_1
+xdrvon3 on3 idle3 vdd vss sg13g2_inv_1
+xdrvidle4 idle4 c4 vdd vss sg13g2_inv_1
+xdrvon4 on4 idle4 vdd vss sg13g2_inv_1
+xdrvidle5 idle5 c5 vdd vss sg13g2_inv_1
+xdrvon5 on5 idle5 vdd vss sg13g2_inv_1
+xdrvidle6 idle6 c6 vdd vss sg13g2_inv_1
+xdrvon6 on6 idle6 vdd vss sg13g2_inv_1
+
+* PLATE RETURN
+* off_k is the DC return of bit k's plates: rest while the bit is off, vss while it is on.
+* The ground device is the size of the inverter NMOS that pulled off_k down before. The rest
+* device carries the charge that pumps a bit's plates up when it turns off, so it grows with
+* the bit from bit 3 (16 plates per 0.74 um) and off_k does not sag under the pulses.
+xrest0 off0 idle0 rest vss sg13_lv_nmos w=0.74u l=0.13u
+xground0 off0 on0 vss vss sg13_lv_nmos w=0.74u l=0.13u
+xrest1 off1 idle1 rest vss sg13_lv_nmos w=0.74u l=0.13u
+xground1 off1 on1 vss vss sg13_lv_nmos w=0.74u l=0.13u
+xrest2 off2 idle2 rest vss sg13_lv_nmos w=0.74u l=0.13u
+xground2 off2 on2 vss vss sg13_lv_nmos w=0.74u l=0.13u
+xrest3 off3 idle3 rest vss sg13_lv_nmos w=0.74u l=0.13u
+xground3 off3 on3 vss vss sg13_lv_nmos w=0.74u l=0.13u
+xrest4 off4 idle4 rest vss sg13_lv_nmos w=1.48u l=0.13u
+xground4 off4 on4 vss vss sg13_lv_nmos w=0.74u l=0.13u
+xrest5 off5 idle5 rest vss sg13_lv_nmos w=2.96u l=0.13u
+xground5 off5 on5 vss vss sg13_lv_nmos w=0.74u l=0.13u
+xrest6 off6 idle6 rest vss sg13_lv_nmos w=5.92u l=0.13u
+xground6 off6 on6 vss vss sg13_lv_nmos w=0.74u l=0.13u
 
 * SWITCHES
 * Bit k is 2^k unit cells. Their plates are in parallel, so the switches and pass devices
@@ -293,12 +313,29 @@ xcn6_62 tn pln6 cap_cmim w=1.745u l=1.745u
 xcn6_63 tn pln6 cap_cmim w=1.745u l=1.745u
 
 * PASS GATE BIAS
-* Four equal rhigh segments hold the pass gates at 0.75 vdd, so an off plate rests below
-* 0.75 vdd and its peak stays under 1.5 V at the fast corner.
+* Four equal rhigh segments hold the pass gates at 0.75 vdd.
 xrg1 vdd pass_bias vss rhigh w=0.5u l=36u
 xrg2 pass_bias pass1 vss rhigh w=0.5u l=36u
 xrg3 pass1 pass2 vss rhigh w=0.5u l=36u
 xrg4 pass2 vss vss rhigh w=0.5u l=36u
+
+* REST LEVEL
+* An off plate settles where its pass devices' forward current at the trough equals their
+* reverse current, about its amplitude above rest. rest is set by a follower whose 200
+* fingers are each a pass device (0.15/0.13 um), so the pass devices carry a fixed share of
+* its current at every corner: 4 to 20 nA a plate, which loads the tank by about 0.1% and
+* brings a plate back from above at 1 to 2 mV/ns. A separate ladder holds the follower's
+* gate 46 mV above the pass gates (top segment 29 um), which lets the follower run at
+* 10 uA, 200 times a plate's share over exp(46 mV/nUt). At 10 uA rest recovers in about
+* 15 ns after every plate of the bank has been pumped up, and its 50 kohm sink takes back
+* the reverse current of every off plate at once. The follower's gate has its own ladder
+* because the pass gates' charge kicks pass_bias by up to 0.3 V when bits turn off.
+xrf1 vdd follow_bias vss rhigh w=0.5u l=29u
+xrf2 follow_bias follow1 vss rhigh w=0.5u l=36u
+xrf3 follow1 follow2 vss rhigh w=0.5u l=36u
+xrf4 follow2 vss vss rhigh w=0.5u l=36u
+xfollow vdd follow_bias rest vss sg13_lv_nmos w=30u l=0.13u ng=200
+xrsink rest vss vss rhigh w=0.5u l=15.5u
 
 * ESTIMATED WIRE LOADS
 * tank rails along the bank, per side
@@ -311,8 +348,9 @@ cwtn tn vss 10f
 * 0.7 um keeps Q above 20 at slow and the off state near 14% of on
 xswitch plp on pln vss sg13_lv_nmos w=0.7u l=0.13u
 
-* Minimum pass devices tie each plate to off. An off plate sees them only in weak
-* inversion, so they load the tank with almost no loss.
+* Minimum pass devices tie each plate to off. An off plate sees them in weak inversion, where
+* they conduct both ways, so the plate returns to its level from above and below with almost
+* no loss. Its peak stays under 1.5 V to the switch gate and its trough above 0.3 V.
 xpassp off pass_bias plp vss sg13_lv_nmos w=0.15u l=0.13u
 xpassn off pass_bias pln vss sg13_lv_nmos w=0.15u l=0.13u
 
