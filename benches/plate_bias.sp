@@ -5,7 +5,8 @@ vsup vdd 0 dc {vdd}
 
 * TANK NODES
 * Sinusoids at the running oscillator's level, all caps off. The defaults are the tank of
-* cover_off at typ, 0 C: common mode and single-ended amplitude.
+* cover_off at typ, 0 C: common mode, single-ended amplitude and frequency. Other corners
+* take their own tank through --at.
 .param common=0.41 swing=0.43 freq=2.65e9
 vtp tp 0 dc {common} sin({common} {swing} {freq} 0 0 0)
 vtn tn 0 dc {common} sin({common} {swing} {freq} 0 0 180)

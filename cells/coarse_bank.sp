@@ -321,15 +321,14 @@ xrg4 pass2 vss vss rhigh w=0.5u l=36u
 
 * REST LEVEL
 * An off plate settles where its pass devices' forward current at the trough equals their
-* reverse current, about its amplitude above rest. rest is set by a follower whose 200
-* fingers are each a pass device (0.15/0.13 um), so the pass devices carry a fixed share of
-* its current at every corner: 4 to 20 nA a plate, which loads the tank by about 0.1% and
-* brings a plate back from above at 1 to 2 mV/ns. A separate ladder holds the follower's
-* gate 46 mV above the pass gates (top segment 29 um), which lets the follower run at
-* 10 uA, 200 times a plate's share over exp(46 mV/nUt). At 10 uA rest recovers in about
-* 15 ns after every plate of the bank has been pumped up, and its 50 kohm sink takes back
-* the reverse current of every off plate at once. The follower's gate has its own ladder
-* because the pass gates' charge kicks pass_bias by up to 0.3 V when bits turn off.
+* reverse current, about the plate's amplitude above rest. rest comes from a follower of 200
+* fingers, each a pass device, so a pass device carries a fixed share of its current at every
+* corner, 4 to 20 nA. The whole bank then loads the tank by at most 0.31% of its conductance,
+* and a plate above its level comes back at 0.6 to 1.7 mV/ns. The follower's gate sits 46 mV
+* above the pass gates (top segment 29 um), so it runs at 10 uA for the same share. rest then
+* recovers in about 15 ns after the swing has pumped every plate up, and the 50 kohm sink
+* takes back the reverse current of every plate at once. The gate has its own ladder because
+* the pass devices' channel charge kicks pass_bias by up to 0.36 V when bits turn off.
 xrf1 vdd follow_bias vss rhigh w=0.5u l=29u
 xrf2 follow_bias follow1 vss rhigh w=0.5u l=36u
 xrf3 follow1 follow2 vss rhigh w=0.5u l=36u
@@ -350,7 +349,7 @@ xswitch plp on pln vss sg13_lv_nmos w=0.7u l=0.13u
 
 * Minimum pass devices tie each plate to off. An off plate sees them in weak inversion, where
 * they conduct both ways, so the plate returns to its level from above and below with almost
-* no loss. Its peak stays under 1.5 V to the switch gate and its trough above 0.3 V.
+* no loss. Its peak stays under 1.3 V to the switch gate and its trough above 0.28 V.
 xpassp off pass_bias plp vss sg13_lv_nmos w=0.15u l=0.13u
 xpassn off pass_bias pln vss sg13_lv_nmos w=0.15u l=0.13u
 
