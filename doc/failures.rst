@@ -60,6 +60,36 @@ Banks
   benches set noopiter and go straight to gmin stepping, which halved the time
   of a fine_dnl sample to about 15 CPU-seconds. That is still above the
   10-second budget.
+- A rest level for the off plates tapped from the pass-gate ladder at 0.5 vdd
+  was ruled out before it was built. A 0.15/0.13 um pass device with its gate
+  at 0.75 vdd and its source at 0.5 vdd carries 4.8 pA at ss, 1.08 V, 0 C and
+  56 nA at ff, 1.32 V, 70 C (the device alone at its operating point in
+  ngspice), so a plate pumped high would take hundreds of microseconds to
+  come back at slow and would load the tank at fast. rest now comes from a
+  follower built of pass-device fingers, and a plate's current stays between
+  4 and 20 nA at the three corners and seven crossings tried (the bias cell
+  alone in ngspice, with the plate 0.3 V above rest).
+- With the follower's gate on pass_bias, switching every bit off at once
+  (127 to 0, the bank alone on the driven tank of benches/plate_bias.sp at
+  typ, 0 C, run in ngspice) kicked pass_bias from 0.90 to about 1.26 V with
+  the charge of the pass devices leaving inversion. The follower lifted rest
+  from 0.50 to 0.74 V and pumped the plates to 0.93 V, 0.13 V over their
+  level, and they came back at only 0.8 mV/ns, since the follower cannot
+  sink. A 0.3 pF MIM on pass_bias cut the kick to 0.09 V but held it for tens
+  of nanoseconds. The follower's gate now has its own ladder, which moved by
+  about 10 mV in the same step.
+- With one 0.74 um rest device for every bit, the off node of bit 6 sagged
+  under the pulses of its 128 plates, and 15 ns after a start from 0.3 V its
+  plates were 65 mV behind bit 0's. The rest device now grows with the bit
+  from bit 3.
+- With 2.5 uA in the follower and its gate level with the pass gates, rest
+  sagged by 0.11 V while the swing pumped the plates up from the operating
+  point and took some 20 ns to come back, because a follower in weak
+  inversion has an output conductance of only its current over nUt. 11 ns
+  into that start the plates were 76 mV under their level. The follower now
+  runs at 10 uA with its gate 46 mV above the pass gates, which keeps a
+  plate's current as it was and left the plates 43 mV under their level at
+  11 ns.
 
 Whole oscillator
 ----------------
@@ -119,7 +149,9 @@ Whole oscillator
   coarse steps ranged from 0.57 to 8.9 fF. Resistors on bits 4 to 6 alone
   gave those units a 4 % larger step than the pass-biased ones, and the
   63 to 64 step reached 3.8 fF, which took fine_span at slow to 1.35. The
-  change was reverted, and the plate bias is listed in signoff/pending.
+  change was reverted. off_k now switches between a rest level and vss, and
+  the pass devices, in weak inversion on both sides, bring an off plate back
+  to its level from above and below (see Banks).
 
 - drift and pnoise first read a 2 to 6 ns window, which holds only eight
   whole cycles, so the frequency reader refused them and the whole run gave

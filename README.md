@@ -49,7 +49,7 @@ Each block is one hand-written SPICE subcircuit in cells/, with the reasons for 
 | inductor | lumped 6 nH differential with 9.05 ohm series loss (Q = 10 at 2.4 GHz, metal tc1 3.9e-3) and 20 fF winding capacitance; it stays outside the drawn IP |
 | core | NMOS pair 52/0.18 um, DC cross-coupled; PMOS pair 56/0.13 um with gates AC-coupled from the opposite side through 0.54 pF MIMs and biased from pbias through 22 kohm rppd |
 | tail | PMOS mirror of 100 uA units (4 fixed, 1, 2 and 4 switched) from a half-unit diode, a series PMOS switch per unit, and a replica that sets pbias |
-| coarse_bank | 7-bit binary bank of 1.745 um MIM units per side with a 0.7 um NMOS switch between the bottom plates (2.05 fF per step) |
+| coarse_bank | 7-bit binary bank of 1.745 um MIM units per side with a 0.7 um NMOS switch between the bottom plates (2.05 fF per step), and a rest follower that gives every off plate its DC level |
 | fine_array | 127 separate 0.2/0.2 um NMOS units per side: 15 segments of 8 and binary groups of 4, 2 and 1, each group on its own driver inverter; drawn by layout/fine_array.py, and every bench simulates its extracted netlist |
 | fine_decoder | rtl/fine_decoder.sv synthesised by Yosys to 21 sg13g2 cells, written as SPICE of the kit's cells (build/fine_decoder.sp) |
 | fine_bank | decoder and array behind a 254 fF series MIM and a 123 fF shunt MIM per side, and an rhigh divider that biases the bank node at 0.9 vdd through 10 kohm |
@@ -91,6 +91,38 @@ The stretch rows are estimates and gate nothing. The phase noise is a Leeson est
 
 The crossings of supply, temperature and process that the locked corners leave out (ss cold at 1.32 V, ff hot at 1.08 V, sf and fs at both ends, and the passives set against the transistors) were run outside CI by `make crossed`. doc/crossed_corners.rst gives the outcome.
 
+### Coarse plate bias
+
+The coarse bank's plate bias changed after the run in the table. Each plate returns through a minimum pass device (0.15/0.13 um, gate at 0.75 vdd) to off_k, which the bit's drivers switch to vss while the bit is on and to a rest rail while it is off. The on state is as before, with the plates at 0 V and the switch gate at vdd. An off plate sees its pass device in weak inversion, where it conducts both ways, so the plate's trough clamps near rest and its mean settles about the plate's amplitude above it, from above and from below. rest comes from an NMOS follower of 200 fingers, each a pass device, at about 10 uA from an rhigh sink, with its gate on its own ladder 46 mV above the pass gates. Each pass device then carries a fixed share of the follower's current, 4 to 20 nA at the corners and crossings tried. Before, off_k was vdd while the bit was off, and the plates were pumped up by the swing and then floated (doc/failures.rst).
+
+benches/plate_bias.sp drives the bank alone, all off, with sinusoids at the oscillator's tank, and starts every plate at 1.2 V and then at 0.3 V. It has no row. The tank figures come from cover_off at each corner (typ and slow from `signoff sim`, fast from the copy of the fast deck below). Each row is one `signoff sim signoff/haltank.toml plate_bias --corner C --at temp=0`, the tank given by `--at common=... --at swing=... --at freq=...` at slow and fast (typ takes the deck's defaults) and `--at run_stop=1000n` at slow:
+
+| corner | tank: common mode, amplitude, f | rest | plate level, high start / low start | within 10 mV, high / low start | peak over switch gate | lowest trough | bank conductance | bank bias current |
+|---|---|---|---|---|---|---|---|---|
+| typ, 0 C, 600 ns | 0.41 V, 0.43 V, 2.65 GHz | 0.505 V | 0.7947 / 0.7947 V | 358 / 34 ns | 1.162 V | 0.431 V | 1.96 uS | 14.4 uA |
+| slow, 0 C, 1000 ns | 0.43 V, 0.44 V, 2.61 GHz | 0.357 V | 0.6625 / 0.6622 V | 816 / 50 ns | 1.042 V | 0.287 V | 1.36 uS | 8.9 uA |
+| fast, 0 C, 600 ns | 0.38 V, 0.405 V, 2.70 GHz | 0.648 V | 0.9120 / 0.9120 V | 163 / 26 ns | 1.254 V | 0.573 V | 3.42 uS | 23.3 uA |
+
+The bank's conductance includes its off switches and stays under 0.35 % of the tank's 1.1 mS. The low start comes up within tens of nanoseconds, and its last 25 mV take a time constant of 15 to 20 ns at typ. A plate above its level comes back at 0.65 (slow) to 1.7 mV/ns (fast) on average from 1.2 V, as its pass current sets. The bias current was about 2.6 uA at typ before, the pass-gate ladder alone.
+
+The oscillator runs after the change, on the schematic coarse bank with the extracted fine array. The before column is the table above, and cover_off at typ, 0 C run again on the previous bank gave the same 2.6541 GHz:
+
+| run | before | after |
+|---|---|---|
+| `signoff sim ... cover_off --corner typ --at temp=0` | 2.6541 GHz | 2.6538 GHz |
+| `signoff sim ... cover_on --corner typ --at temp=0` | 2.2319 GHz | 2.2319 GHz |
+| `signoff sim ... cover_off --corner slow --at temp=0` | 2.6117 GHz | 2.6115 GHz |
+| `signoff sim ... lo --corner fast`, out_swing_pct | 101 % | 101.3 % |
+| same run, power at 64,64 and with en low | 142 uA with en low | 1.934 mW, 165.9 uA with en low |
+| `signoff sim ... span --corner typ`, ratio | 2.5715 | 2.5902 |
+| `signoff sim ... span --corner slow`, ratio | 2.2812 | 2.2977 |
+
+span's coarse steps are all equal to within 0.1 aF: 2.0519 fF before and 2.0371 fF after at typ (4.718, 3.467 and 2.706 MHz at the off, middle and on ends before, 4.684, 3.442 and 2.686 MHz after), and 2.2592 fF before and 2.2430 fF after at slow (5.193, 3.817, 2.980 MHz before, 5.156, 3.789, 2.958 MHz after). The before figures of span are `signoff sim` runs of the previous bank, and the others come from the table above. span reads the bank at its operating point, where an off plate now sits at rest, about 0.5 V, rather than at about 0.84 V (the operating points of cover_off at typ, 0 C), so coarse_off_ff rose from 51.73 to 53.62 fF at typ and the step fell by 0.7 %.
+
+The plates in the running oscillator were read on copies of the signoff decks with the plates and rest written out, run in ngspice. At typ, 0 C, all off, the cover_off deck lengthened to 40 ns gave 2.653785 GHz over 8.5 to 13.5 ns, 2.653488 GHz over 24 to 29 ns and 2.653576 GHz over 35 to 40 ns, while the plates' mean rose from 0.768 to 0.789 V towards their 0.795 V level and their peak over the switch gate from 1.141 to 1.158 V. At fast, 0 C, all off, the cover_off deck gave 2.702524 GHz and a peak of 1.252 V (trough 0.553 V) over 8.5 to 13.5 ns, with the plates at 0.898 V towards their 0.912 V level. The lo deck at fast gave the same 2.4924 GHz and 101.3 % as signoff, with the off plates peaking at 1.130 V (trough 0.590 V). The oscillator benches start the plates from an 8 ns settling run, which leaves them some 25 mV under their level at typ. In ngspice runs of the bank on plate_bias's tank at typ, 0 C, with the code stepped at 5 ns, the plates of the bits that turned off came within 10 mV of their level about 50 ns after a step from 63 to 64, and were 19 mV under it 50 ns after a step from 127 to 0.
+
+track, fine_dnl, startup, drift, pnoise, the 70 C coverage runs and the other corners of each bench were not run after the change, nor `make settle-check` or `make crossed`.
+
 ### Temperature drift
 
 Two benches split the tank capacitance by block at 0 and 70 C, and neither has a row. drift_parts drives each block alone with a differential .ac source at its DC operating point, at the core's own common-mode level. drift_running runs the whole oscillator at 64,64 with a 0 V ammeter in each block's tank pins, and takes each block's capacitance from the fundamental of its current over the fundamental of the tank voltage. The shares add up to the inductor's, so the second bench also gives the inductor's pull as the remainder.
@@ -121,7 +153,7 @@ The drift is the core's, and it is a large-signal effect. At the operating point
 
 Every oscillator bench starts close to the oscillator's steady state, as benches/osc_start.sp sets it up. After the operating point with en high, an 8 ns run at a 4 ps step gives the running common mode and the levels of the slow nodes: the PMOS gates, the tail mirror's gate line, the buffers' self-bias, the bank nodes and the coarse plates. The measured run starts from those levels. Its 70 mV differential kick, centred on that common mode, holds about the tank's final energy in the inductor, and each AC-coupled node starts at its share of the kick. The run stops at 13.5 ns with a 1.5 ps maximum step, and the frequency is read from interpolated zero crossings of v(xdut.tp) - v(xdut.tn) over 8.5 to 13.5 ns (tools/freq.py). drift, pnoise and the code sweeps read 2 to 7 ns, because they compare runs that start alike or draw curves that no row reads. The start-up bench starts from the operating point with en low and a 1 mV offset, raises en at 1 ns with a 50 ps edge and runs 20 ns.
 
-The first cut started every run with a 0.2 V offset held across the inductor, whose 9 ohm DC path turned it into 22 mA and about seven times the tank's final energy. The first cycles then swung 1.7 V and left every coupling capacitor away from its settled level, so the 3 to 9 ns window read 0.33 % high. doc/failures.rst gives the runs that found this. Two slow processes remain in the design. The swing relaxes to its current limit over some 3 ns, with the tail mirror's gate line, which the tail's ripple reaches through the units' drains. The coarse plates of bits biased off float after the swing has pumped them up (see signoff/pending).
+The first cut started every run with a 0.2 V offset held across the inductor, whose 9 ohm DC path turned it into 22 mA and about seven times the tank's final energy. The first cycles then swung 1.7 V and left every coupling capacitor away from its settled level, so the 3 to 9 ns window read 0.33 % high. doc/failures.rst gives the runs that found this. Two slow processes remain in the design. The swing relaxes to its current limit over some 3 ns, with the tail mirror's gate line, which the tail's ripple reaches through the units' drains. The coarse plates of bits that are off approach their level from the settling run's start with a time constant of 15 to 20 ns at typ (see Coarse plate bias).
 
 `make settle-check` runs cover_off and track at each corner twice, once as signoff runs them and once read over 24 to 29 ns, and a 60 ns start-up at codes 64,64 that gives the time after enable until the frequency holds within 40 ppm. It writes doc/settle_check.csv.
 
@@ -185,7 +217,7 @@ The project needs the sign-off command `signoff`, which is installed on the buil
 
 signoff/haltank.toml is of kind models and includes signoff/haltank.limits.toml, a copy of the locked limits that is never edited here. Its leaf cells are listed in [library], and the parents (fine_bank, haltank) are included by the decks. fine_array has its layout key there, so every bench simulates the extracted array. signoff/fine_array.toml, of kind analog, judges the drawn array alone.
 
-Still open, as signoff/pending lists: the Verilog-A model and its agreement row, the counter-based code search with its testbench and OpenROAD flow, the recorded coarse hop, the datasheet, the planted faults of the model and the logic, the frequency settling and the bias of the coarse bank's off plates.
+Still open, as signoff/pending lists: the Verilog-A model and its agreement row, the counter-based code search with its testbench and OpenROAD flow, the recorded coarse hop, the datasheet, the planted faults of the model and the logic and the frequency settling.
 
 ## Building
 
