@@ -77,7 +77,7 @@ Banks
   level, and they came back at only 0.8 mV/ns, since the follower cannot
   sink. A 0.3 pF MIM on pass_bias cut the kick to 0.09 V but held it for tens
   of nanoseconds. The follower's gate now has its own ladder, which moved by
-  about 10 mV in the same step.
+  about 15 mV in the same step.
 - With one 0.74 um rest device for every bit, the off node of bit 6 sagged
   under the pulses of its 128 plates, and 15 ns after a start from 0.3 V its
   plates were 65 mV behind bit 0's. The rest device now grows with the bit

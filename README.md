@@ -119,7 +119,7 @@ The oscillator runs after the change, on the schematic coarse bank with the extr
 
 span's coarse steps are all equal to within 0.1 aF: 2.0519 fF before and 2.0371 fF after at typ (4.718, 3.467 and 2.706 MHz at the off, middle and on ends before, 4.684, 3.442 and 2.686 MHz after), and 2.2592 fF before and 2.2430 fF after at slow (5.193, 3.817, 2.980 MHz before, 5.156, 3.789, 2.958 MHz after). The before figures of span are `signoff sim` runs of the previous bank, and the others come from the table above. span reads the bank at its operating point, where an off plate now sits at rest, about 0.5 V, rather than at about 0.84 V (the operating points of cover_off at typ, 0 C), so coarse_off_ff rose from 51.73 to 53.62 fF at typ and the step fell by 0.7 %.
 
-The plates in the running oscillator were read on copies of the signoff decks with the plates and rest written out, run in ngspice. At typ, 0 C, all off, the cover_off deck lengthened to 40 ns gave 2.653785 GHz over 8.5 to 13.5 ns, 2.653488 GHz over 24 to 29 ns and 2.653576 GHz over 35 to 40 ns, while the plates' mean rose from 0.768 to 0.789 V towards their 0.795 V level and their peak over the switch gate from 1.141 to 1.158 V. At fast, 0 C, all off, the cover_off deck gave 2.702524 GHz and a peak of 1.252 V (trough 0.553 V) over 8.5 to 13.5 ns, with the plates at 0.898 V towards their 0.912 V level. The lo deck at fast gave the same 2.4924 GHz and 101.3 % as signoff, with the off plates peaking at 1.130 V (trough 0.590 V). The oscillator benches start the plates from an 8 ns settling run, which leaves them some 25 mV under their level at typ. In ngspice runs of the bank on plate_bias's tank at typ, 0 C, with the code stepped at 5 ns, the plates of the bits that turned off came within 10 mV of their level about 50 ns after a step from 63 to 64, and were 19 mV under it 50 ns after a step from 127 to 0.
+The plates in the running oscillator were read on copies of the signoff decks with the plates and rest written out, run in ngspice. At typ, 0 C, all off, the cover_off deck lengthened to 40 ns gave 2.653785 GHz over 8.5 to 13.5 ns, 2.653488 GHz over 24 to 29 ns and 2.653576 GHz over 35 to 40 ns, while the plates' mean rose from 0.768 to 0.789 V towards their 0.795 V level and their peak over the switch gate from 1.141 to 1.158 V. At fast, 0 C, all off, the cover_off deck gave 2.702524 GHz and a peak of 1.252 V (trough 0.553 V) over 8.5 to 13.5 ns, with the plates at 0.898 V towards their 0.912 V level. The lo deck at fast gave the same 2.4924 GHz and 101.3 % as signoff, with the off plates peaking at 1.130 V (trough 0.590 V). The oscillator benches start the plates from an 8 ns settling run, which leaves them some 25 mV under their level at typ. In ngspice runs of the bank on plate_bias's tank at typ, 0 C, with the code stepped at 5 ns, the plates of the bits that turned off came within 10 mV of their level about 40 ns after a step from 63 to 64 and about 45 ns after a step from 127 to 0.
 
 track, fine_dnl, startup, drift, pnoise, the 70 C coverage runs and the other corners of each bench were not run after the change, nor `make settle-check` or `make crossed`.
 
