@@ -328,7 +328,7 @@ xrg4 pass2 vss vss rhigh w=0.5u l=36u
 * above the pass gates (top segment 29 um), so it runs at 10 uA for the same share. rest then
 * recovers in about 15 ns after the swing has pumped every plate up, and the 50 kohm sink
 * takes back the reverse current of every plate at once. The gate has its own ladder because
-* the pass devices' channel charge kicks pass_bias by up to 0.36 V when bits turn off.
+* the pass devices' channel charge kicks pass_bias by about 0.3 V when every bit turns off.
 xrf1 vdd follow_bias vss rhigh w=0.5u l=29u
 xrf2 follow_bias follow1 vss rhigh w=0.5u l=36u
 xrf3 follow1 follow2 vss rhigh w=0.5u l=36u
