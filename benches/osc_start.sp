@@ -50,6 +50,7 @@ set wr_vecnames
 let run = vector(2)
 let centre = vector(2)
 let temperature = vector(2)
+let plate_rest = vector(7)
 
 while run[0] < runs
 
@@ -85,6 +86,7 @@ while run[0] < runs
   let level = v(xdut.xbuffer_n.bias) - 0.4*kick_half
   alterparam buffer_n = $&level
   foreach bit 0 1 2 3 4 5 6
+    let plate_rest[$bit] = (v(xdut.xcoarse.plp$bit) + v(xdut.xcoarse.pln$bit))/2
     let level = v(xdut.xcoarse.plp$bit) + 0.82*kick_half
     alterparam plate_p$bit = $&level
     let level = v(xdut.xcoarse.pln$bit) - 0.82*kick_half
@@ -94,11 +96,15 @@ while run[0] < runs
   * SETTLING RUN
   * An 8 ns run at a coarse step finds the running common mode, which centres the kick so
   * that the PMOS gates, recovering through 22 kohm (13 ns), start at pbias, their settled
-  * mean. It also gives the levels of the other slow nodes: the coarse plates, which weak
-  * pass devices pump up with the swing, the buffers' self-bias and the tail mirror's gate
-  * line. A window of about 5 cycles biases each side's mean, so only sums of the two sides
-  * are used. The step moves these levels slightly, and the swing still relaxes to its
-  * current limit over some 3 ns, so the measured run is read from 8.5 ns.
+  * mean. It also gives the levels of the other slow nodes: the buffers' self-bias, the
+  * bank nodes, the tail mirror's gate line and the tank's amplitude. A window of about
+  * 5 cycles biases each side's mean, so only sums of the two sides are used. The step
+  * moves these levels slightly, and the swing still relaxes to its current limit over
+  * some 3 ns, so the measured run is read from 8.5 ns.
+  *
+  * An off coarse plate pumps up from rest over some 30 ns, so it starts at its running level
+  * instead, rest plus 0.67 of the tank's amplitude, which the bank alone gives within 10 mV
+  * at typ, slow and fast (benches/plate_bias.sp). An on plate sits at vss.
   alterparam kick = $&kick_at
   reset
   let celsius = temperature[0]
@@ -128,12 +134,21 @@ while run[0] < runs
   alterparam buffer_p = $&level
   let level = (buffer_p_mean + buffer_n_mean)/2 - 0.4*kick_half
   alterparam buffer_n = $&level
+  meas tran tp_high max v(xdut.tp) from=6n to=8n
+  meas tran tp_low min v(xdut.tp) from=6n to=8n
+  meas tran tn_high max v(xdut.tn) from=6n to=8n
+  meas tran tn_low min v(xdut.tn) from=6n to=8n
+  let amplitude = (tp_high - tp_low + tn_high - tn_low)/4
   foreach bit 0 1 2 3 4 5 6
     meas tran plate_p avg v(xdut.xcoarse.plp$bit) from=6n to=8n
     meas tran plate_n avg v(xdut.xcoarse.pln$bit) from=6n to=8n
-    let level = (plate_p + plate_n)/2 + 0.82*kick_half
+    let plate_level = (plate_p + plate_n)/2
+    if plate_rest[$bit] > 0.1
+      let plate_level = plate_rest[$bit] + 0.67*amplitude
+    end
+    let level = plate_level + 0.82*kick_half
     alterparam plate_p$bit = $&level
-    let level = (plate_p + plate_n)/2 - 0.82*kick_half
+    let level = plate_level - 0.82*kick_half
     alterparam plate_n$bit = $&level
   end
 
