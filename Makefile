@@ -78,7 +78,8 @@ settle-check: decoder layout $(PACKAGES)
 
 # CROSSED CORNERS
 # Short benches at the supply, temperature and passive crossings beyond the locked
-# corners, outside CI; writes doc/crossed_corners.csv. CROSSING=a,b reruns those alone.
+# corners, outside CI; writes doc/crossed_corners.csv. CROSSING=a,b reruns those alone, and
+# tools/crossed_corners.py --table rewrites the table from the runs in build/crossed.
 crossed: decoder layout $(PACKAGES)
 	$(PYTHON) tools/crossed_corners.py $(if $(CROSSING),--crossing $(CROSSING))
 

@@ -60,7 +60,7 @@ CPU_MINUTES = {"startup": 6.5, "lo": 3.5, "cover_on": 2.5, "cover_off": 2.5, "sp
 # RECORDED FIGURES
 RECORDED = {
     "cover_on": ["f_ghz"],
-    "cover_off": ["f_ghz"],
+    "cover_off": ["f_ghz", "plate_peak_v"],
     "startup": ["time_ns"],
     "lo": ["f_ghz", "power_mw", "out_swing_pct", "tail_margin_mv", "unit_gate_peak_v", "disabled_ua"],
     "span": ["ratio", "fine_full_scale_ff", "coarse_step_largest_ff"],
@@ -75,6 +75,7 @@ RECORDED = {
 DESIGN_BOUNDS = {
     "lo.tail_margin_mv": {"name": "tail_headroom", "min": 50},
     "lo.unit_gate_peak_v": {"name": "gate_rating", "max": 1.5},
+    "cover_off.plate_peak_v": {"name": "coarse_plate_rating", "max": 1.5},
 }
 
 LINE = re.compile(r"^(\w+) (\w+)[^:]*: (.*)$")
@@ -181,6 +182,18 @@ def simulate(job):
     return values
 
 
+def reread(job):
+    """Figures of a run already made, from its printout and post logs."""
+    crossing, bench = job
+    folder = os.path.join(RUNS, crossing, bench)
+    if not os.path.exists(folder + ".log"):
+        sys.exit(f"crossed_corners: {folder}.log is missing, so run the crossing first")
+    with open(folder + ".log") as handle:
+        values = printed_figures(handle.read(), bench, crossing)
+    values.update(post_figures(folder))
+    return values
+
+
 def table_rows(results, rows):
     table = []
     failures = []
@@ -219,6 +232,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--crossing", help="rerun only these crossings, with commas between them, "
                                            "and keep the table's other rows")
+    parser.add_argument("--table", action="store_true",
+                        help="write the table from the runs already in build/crossed")
     arguments = parser.parse_args()
     chosen = list(CROSSINGS)
     if arguments.crossing:
@@ -227,25 +242,28 @@ def main():
         if unknown:
             sys.exit(f"crossed_corners: no crossing {', '.join(unknown)}")
 
-    os.makedirs(RUNS, exist_ok=True)
-    with open(CONFIG, "w") as handle:
-        handle.write(corner_config())
-    validation = subprocess.run(["signoff", "validate", CONFIG], capture_output=True, text=True)
-    if validation.returncode:
-        sys.exit(f"crossed_corners: {CONFIG} is not valid:\n{validation.stdout}{validation.stderr}")
-    for crossing in chosen:
-        os.makedirs(os.path.join(RUNS, crossing), exist_ok=True)
-
     # longest runs first, so the last ones to start are short
     jobs = [(crossing, bench) for crossing in chosen for bench in PLAN[crossing]]
     jobs.sort(key=lambda job: -CPU_MINUTES[job[1]])
 
-    start = time.monotonic()
-    with ThreadPoolExecutor(PARALLEL) as pool:
-        results = dict(zip(jobs, pool.map(simulate, jobs)))
-    wall = time.monotonic() - start
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (usage.ru_utime + usage.ru_stime) / 60
+    if arguments.table:
+        results = {job: reread(job) for job in jobs}
+    else:
+        os.makedirs(RUNS, exist_ok=True)
+        with open(CONFIG, "w") as handle:
+            handle.write(corner_config())
+        validation = subprocess.run(["signoff", "validate", CONFIG], capture_output=True, text=True)
+        if validation.returncode:
+            sys.exit(f"crossed_corners: {CONFIG} is not valid:\n{validation.stdout}{validation.stderr}")
+        for crossing in chosen:
+            os.makedirs(os.path.join(RUNS, crossing), exist_ok=True)
+
+        start = time.monotonic()
+        with ThreadPoolExecutor(PARALLEL) as pool:
+            results = dict(zip(jobs, pool.map(simulate, jobs)))
+        wall = time.monotonic() - start
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = (usage.ru_utime + usage.ru_stime) / 60
 
     table, failures = table_rows(results, locked_rows())
     if arguments.crossing:
@@ -262,7 +280,8 @@ def main():
     for line in table:
         if line[-1] == "missed":
             print(f"missed: {line[0]} {line[5]}.{line[6]} = {line[7]} ({line[8]} {line[9]})")
-    print(f"{len(jobs)} runs, {cpu:.1f} CPU-minutes, {wall / 60:.1f} minutes wall")
+    if not arguments.table:
+        print(f"{len(jobs)} runs, {cpu:.1f} CPU-minutes, {wall / 60:.1f} minutes wall")
     if failures:
         sys.exit("crossed_corners: runs without a figure:\n" + "\n".join(failures))
 
