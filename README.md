@@ -93,35 +93,19 @@ The crossings of supply, temperature and process that the locked corners leave o
 
 ### Coarse plate bias
 
-The coarse bank's plate bias changed after the run in the table. Each plate returns through a minimum pass device (0.15/0.13 um, gate at 0.75 vdd) to off_k, which the bit's drivers switch to vss while the bit is on and to a rest rail while it is off. The on state is as before, with the plates at 0 V and the switch gate at vdd. An off plate sees its pass device in weak inversion, where it conducts both ways, so the plate's trough clamps near rest and its mean settles about the plate's amplitude above it, from above and from below. rest comes from an NMOS follower of 200 fingers, each a pass device, at about 10 uA from an rhigh sink, with its gate on its own ladder 46 mV above the pass gates. Each pass device then carries a fixed share of the follower's current, 4 to 20 nA at the corners and crossings tried. Before, off_k was vdd while the bit was off, and the plates were pumped up by the swing and then floated (doc/failures.rst).
+Each coarse plate returns through a minimum pass device (0.15/0.13 um, gate at 0.75 vdd) to its bit's off_k, which the bit's drivers switch to vss while the bit is on and to a rest rail while it is off. An on plate sits at 0 V with its switch gate at vdd. An off plate sees its pass device in weak inversion, where it conducts both ways, so the plate's trough clamps near rest and its mean settles about 0.67 of the tank's amplitude above it, from above and from below. rest comes from an NMOS follower of 200 fingers, each a pass device, at about 10 uA, with its gate on its own ladder 46 mV above the pass gates. Each pass device then carries a fixed share of the follower's current, 4 to 20 nA at the corners and crossings tried. doc/failures.rst gives the earlier bias, whose plates the swing pumped up until they floated, and the attempts on the way.
 
-benches/plate_bias.sp drives the bank alone, all off, with sinusoids at the oscillator's tank, and starts every plate at 1.2 V and then at 0.3 V. It has no row. The tank figures come from cover_off at each corner (typ and slow from `signoff sim`, fast from the copy of the fast deck below). Each row is one `signoff sim signoff/haltank.toml plate_bias --corner C --at temp=0`, the tank given by `--at common=... --at swing=... --at freq=...` at slow and fast (typ takes the deck's defaults) and `--at run_stop=1000n` at slow:
+benches/plate_bias.sp drives the bank alone, all off, with sinusoids at the tank's level at each corner (cover_off at 0 C), and starts every plate at 1.2 V and then at 0.3 V. It has no row. Each line is one `signoff sim signoff/haltank.toml plate_bias --corner C --at temp=0`, with the tank set by `--at common=... --at swing=... --at freq=...` at slow and fast and `--at run_stop=1000n` at slow:
 
-| corner | tank: common mode, amplitude, f | rest | plate level, high start / low start | within 10 mV, high / low start | peak over switch gate | lowest trough | bank conductance | bank bias current |
-|---|---|---|---|---|---|---|---|---|
-| typ, 0 C, 600 ns | 0.41 V, 0.43 V, 2.65 GHz | 0.505 V | 0.7947 / 0.7947 V | 358 / 34 ns | 1.162 V | 0.431 V | 1.96 uS | 14.4 uA |
-| slow, 0 C, 1000 ns | 0.43 V, 0.44 V, 2.61 GHz | 0.357 V | 0.6625 / 0.6622 V | 816 / 50 ns | 1.042 V | 0.287 V | 1.36 uS | 8.9 uA |
-| fast, 0 C, 600 ns | 0.38 V, 0.405 V, 2.70 GHz | 0.648 V | 0.9120 / 0.9120 V | 163 / 26 ns | 1.254 V | 0.573 V | 3.42 uS | 23.3 uA |
+| corner | rest | plate level, high / low start | within 10 mV, high / low start | peak over switch gate | lowest trough | bank conductance | bias current |
+|---|---|---|---|---|---|---|---|
+| typ, 600 ns | 0.505 V | 0.7947 / 0.7947 V | 358 / 34 ns | 1.162 V | 0.431 V | 1.96 uS | 14.4 uA |
+| slow, 1000 ns | 0.357 V | 0.6625 / 0.6622 V | 816 / 50 ns | 1.042 V | 0.287 V | 1.36 uS | 8.9 uA |
+| fast, 600 ns | 0.648 V | 0.9120 / 0.9120 V | 163 / 26 ns | 1.254 V | 0.573 V | 3.42 uS | 23.3 uA |
 
-The bank's conductance includes its off switches and stays under 0.35 % of the tank's 1.1 mS. The low start comes up within tens of nanoseconds, and its last 25 mV take a time constant of 15 to 20 ns at typ. A plate above its level comes back at 0.65 (slow) to 1.7 mV/ns (fast) on average from 1.2 V, as its pass current sets. The bias current was about 2.6 uA at typ before, the pass-gate ladder alone.
+The bank's conductance, off switches included, stays under 0.35 % of the tank's 1.1 mS. A plate above its level comes back at 0.65 (slow) to 1.7 mV/ns (fast). In ngspice runs of the bank on plate_bias's tank at typ, 0 C, the plates of the bits that turned off came within 10 mV of their level about 40 ns after a code step from 63 to 64 and about 45 ns after one from 127 to 0. The IP draws about 24 uA more with en low at fast, almost all of it this bias. span reads the bank at its operating point, where an off plate sits at rest, so coarse_off_ff at typ rose from 51.73 to 53.62 fF and the coarse step fell by 0.7 % to 2.037 fF (fine_span 2.59 at typ, 2.30 at slow).
 
-The oscillator runs after the change, on the schematic coarse bank with the extracted fine array. The before column is the table above, and cover_off at typ, 0 C run again on the previous bank gave the same 2.6541 GHz:
-
-| run | before | after |
-|---|---|---|
-| `signoff sim ... cover_off --corner typ --at temp=0` | 2.6541 GHz | 2.6538 GHz |
-| `signoff sim ... cover_on --corner typ --at temp=0` | 2.2319 GHz | 2.2319 GHz |
-| `signoff sim ... cover_off --corner slow --at temp=0` | 2.6117 GHz | 2.6115 GHz |
-| `signoff sim ... lo --corner fast`, out_swing_pct | 101 % | 101.3 % |
-| same run, power at 64,64 and with en low | 142 uA with en low | 1.934 mW, 165.9 uA with en low |
-| `signoff sim ... span --corner typ`, ratio | 2.5715 | 2.5902 |
-| `signoff sim ... span --corner slow`, ratio | 2.2812 | 2.2977 |
-
-span's coarse steps are all equal to within 0.1 aF: 2.0519 fF before and 2.0371 fF after at typ (4.718, 3.467 and 2.706 MHz at the off, middle and on ends before, 4.684, 3.442 and 2.686 MHz after), and 2.2592 fF before and 2.2430 fF after at slow (5.193, 3.817, 2.980 MHz before, 5.156, 3.789, 2.958 MHz after). The before figures of span are `signoff sim` runs of the previous bank, and the others come from the table above. span reads the bank at its operating point, where an off plate now sits at rest, about 0.5 V, rather than at about 0.84 V (the operating points of cover_off at typ, 0 C), so coarse_off_ff rose from 51.73 to 53.62 fF at typ and the step fell by 0.7 %.
-
-The plates in the running oscillator were read on copies of the signoff decks with the plates and rest written out, run in ngspice. At typ, 0 C, all off, the cover_off deck lengthened to 40 ns gave 2.653785 GHz over 8.5 to 13.5 ns, 2.653488 GHz over 24 to 29 ns and 2.653576 GHz over 35 to 40 ns, while the plates' mean rose from 0.768 to 0.789 V towards their 0.795 V level and their peak over the switch gate from 1.141 to 1.158 V. At fast, 0 C, all off, the cover_off deck gave 2.702524 GHz and a peak of 1.252 V (trough 0.553 V) over 8.5 to 13.5 ns, with the plates at 0.898 V towards their 0.912 V level. The lo deck at fast gave the same 2.4924 GHz and 101.3 % as signoff, with the off plates peaking at 1.130 V (trough 0.590 V). The oscillator benches start the plates from an 8 ns settling run, which leaves them some 25 mV under their level at typ. In ngspice runs of the bank on plate_bias's tank at typ, 0 C, with the code stepped at 5 ns, the plates of the bits that turned off came within 10 mV of their level about 40 ns after a step from 63 to 64 and about 45 ns after a step from 127 to 0.
-
-track, fine_dnl, startup, drift, pnoise, the 70 C coverage runs and the other corners of each bench were not run after the change, nor `make settle-check` or `make crossed`.
+The oscillator benches start every off plate at rest plus 0.67 of the tank's amplitude from the settling run, and cover_off prints the highest off plate as plate_peak_v, which the project's own row coarse_plate_rating holds to 1.5 V at every corner.
 
 ### Temperature drift
 
@@ -151,9 +135,9 @@ The drift is the core's, and it is a large-signal effect. At the operating point
 
 ### Simulation settings
 
-Every oscillator bench starts close to the oscillator's steady state, as benches/osc_start.sp sets it up. After the operating point with en high, an 8 ns run at a 4 ps step gives the running common mode and the levels of the slow nodes: the PMOS gates, the tail mirror's gate line, the buffers' self-bias, the bank nodes and the coarse plates. The measured run starts from those levels. Its 70 mV differential kick, centred on that common mode, holds about the tank's final energy in the inductor, and each AC-coupled node starts at its share of the kick. The run stops at 13.5 ns with a 1.5 ps maximum step, and the frequency is read from interpolated zero crossings of v(xdut.tp) - v(xdut.tn) over 8.5 to 13.5 ns (tools/freq.py). drift, pnoise and the code sweeps read 2 to 7 ns, because they compare runs that start alike or draw curves that no row reads. The start-up bench starts from the operating point with en low and a 1 mV offset, raises en at 1 ns with a 50 ps edge and runs 18 ns at a 3 ps maximum step, because the swing's envelope and not its phase sets the start-up time. Every simulation uses ngspice's KLU solver, which halved the oscillator runs against the default sparse solver with the same frequency to 0.001 ppm. The noise runs of pnoise switch back to the sparse solver, because ngspice has no noise analysis on KLU.
+Every oscillator bench starts close to the oscillator's steady state, as benches/osc_start.sp sets it up. After the operating point with en high, an 8 ns run at a 4 ps step gives the running common mode and the levels of the slow nodes: the PMOS gates, the tail mirror's gate line, the buffers' self-bias and the bank nodes. It also gives the tank's amplitude, from which each off coarse plate starts at its running level. The measured run starts from those levels. Its 70 mV differential kick, centred on that common mode, holds about the tank's final energy in the inductor, and each AC-coupled node starts at its share of the kick. The run stops at 13.5 ns with a 1.5 ps maximum step, and the frequency is read from interpolated zero crossings of v(xdut.tp) - v(xdut.tn) over 8.5 to 13.5 ns (tools/freq.py). drift, pnoise and the code sweeps read 2 to 7 ns, because they compare runs that start alike or draw curves that no row reads. The start-up bench starts from the operating point with en low and a 1 mV offset, raises en at 1 ns with a 50 ps edge and runs 18 ns at a 3 ps maximum step, because the swing's envelope and not its phase sets the start-up time. Every simulation uses ngspice's KLU solver, which halved the oscillator runs against the default sparse solver with the same frequency to 0.001 ppm. The noise runs of pnoise switch back to the sparse solver, because ngspice has no noise analysis on KLU.
 
-The first cut started every run with a 0.2 V offset held across the inductor, whose 9 ohm DC path turned it into 22 mA and about seven times the tank's final energy. The first cycles then swung 1.7 V and left every coupling capacitor away from its settled level, so the 3 to 9 ns window read 0.33 % high. doc/failures.rst gives the runs that found this. Two slow processes remain in the design. The swing relaxes to its current limit over some 3 ns, with the tail mirror's gate line, which the tail's ripple reaches through the units' drains. The coarse plates of bits that are off approach their level from the settling run's start with a time constant of 15 to 20 ns at typ (see Coarse plate bias).
+The first cut started every run with a 0.2 V offset held across the inductor, whose 9 ohm DC path turned it into 22 mA and about seven times the tank's final energy. The first cycles then swung 1.7 V and left every coupling capacitor away from its settled level, so the 3 to 9 ns window read 0.33 % high. doc/failures.rst gives the runs that found this. Two slow processes remain in the design. The swing relaxes to its current limit over some 3 ns, with the tail mirror's gate line, which the tail's ripple reaches through the units' drains. The off coarse plates pump up from rest with a time constant of 15 to 20 ns at typ, so the measured run starts them at their running level (see Coarse plate bias).
 
 `make settle-check` runs cover_off and track at each corner twice, once as signoff runs them and once read over 24 to 29 ns, and a 60 ns start-up at codes 64,64 that gives the time after enable until the frequency holds within 40 ppm. It writes doc/settle_check.csv.
 
