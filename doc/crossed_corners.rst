@@ -9,20 +9,18 @@ fs, and the passive corners wcs and bcs. We ran the short benches of each
 block once at the crossings that the locked corners leave out. These runs are
 outside CI and gate nothing, and the locked corners are unchanged.
 
-The first table below was made on the first cut: schematic simulations
-through `signoff sim` with the kit's junction areas, the estimated wire loads
-in the cells and the schematic fine array, with the oscillator benches read
-over 3 to 9 ns after a large start-up kick. The coverage ends were run again
-on the final design (drawn and extracted fine array, settled start) and are
-given in their own section.
+Every figure here is from the final design: the drawn fine array extracted,
+the coarse bank with its rest-biased off plates, and the settled start of the
+oscillator benches. The first cut's runs, and what they found, are summarised
+at the end.
 
 Crossings
 ---------
 
 tools/crossed_corners.py writes build/crossed.toml, which includes
-signoff/haltank.toml and adds one corner per crossing and, on the first cut, the cover_off_late
-bench. `signoff validate` accepts it, and `signoff sim` runs its benches at
-the added corners like the locked ones.
+signoff/haltank.toml and adds one corner per crossing. `signoff validate`
+accepts it, and `signoff sim` runs its benches at the added corners like the
+locked ones.
 
 .. list-table::
    :header-rows: 1
@@ -107,23 +105,19 @@ bcs, ff with wcs) the worse supply was not clear beforehand. The span bench
 moves the banks by less than 1 fF between 1.08 and 1.32 V, while the core's
 swing grows with the supply, so coverage runs at both supplies there:
 
-- All-on at ss, bcs, 70 C is worse at 1.08 V (2.3317 GHz, against 2.3251 GHz
+- All-on at ss, bcs, 70 C is worse at 1.08 V (2.3425 GHz, against 2.3351 GHz
   at 1.32 V).
-- All-off at ff, wcs, 0 C is worse at 1.32 V (2.5547 GHz, against 2.5609 GHz
-  at 1.08 V). The tank swings 1.54 Vpp there against 1.51 Vpp, and the larger
-  swing adds capacitance.
-
-At the heaviest all-off crossing the first cut's cover_off deck was also read
-over 24 to 30 ns with a deck of its own, because its 3 to 9 ns window read
-high. The oscillator benches now start from a settled state, which made that
-deck unnecessary, and it was removed.
+- All-off at ff, wcs, 0 C is worse at 1.32 V (2.5593 GHz, against 2.5662 GHz
+  at 1.08 V). The larger swing at the higher supply adds capacitance.
 
 Results
 -------
 
-doc/crossed_corners.csv holds every figure with its limit and verdict. Every
-locked row that these benches print is met at every crossing as signoff reads
-it, from the 3 to 9 ns window. The all-off frequency read late at ff, wcs, 1.32 V and 0 C misses.
+doc/crossed_corners.csv holds every figure with its limit and verdict, from
+one `make crossed` run of all ten crossings (51 runs, 110.8 CPU-minutes,
+43.1 minutes of wall time on a machine shared with three to six other
+simulations). Every locked row that these benches print is met at every
+crossing, and so are the design's own bounds.
 
 .. list-table::
    :header-rows: 1
@@ -132,167 +126,81 @@ it, from the 3 to 9 ns window. The all-off frequency read late at ff, wcs, 1.32 
      - Limit
      - Worst at the crossings
      - Crossing
-     - Worst at the locked corners
    * - coverage_all_on
      - at most 2.35 GHz
-     - 2.3317 GHz
+     - 2.3425 GHz
      - ss_bcs_hot_low
-     - 2.2992 GHz, fast 70 C
    * - coverage_all_off
      - at least 2.55 GHz
-     - 2.5547 GHz
+     - 2.5593 GHz
      - ff_wcs_cold_high
-     - 2.5979 GHz, slow 0 C
-   * - coverage_all_off, read over 24 to 30 ns
-     - at least 2.55 GHz
-     - 2.5460 GHz, missed
-     - ff_wcs_cold_high
-     - not run
    * - startup
      - at most 40 ns
-     - 6.36 ns
+     - 6.33 ns
      - fs_typ_hot_low
-     - 11.7 ns, slow 70 C
    * - function_drive
      - at least 90 % of vdd
-     - 99.5 %
+     - 100.7 %
      - ss_bcs_hot_low
-     - 101 %, fast
    * - fine_span
      - at least 2
-     - 2.30
+     - 2.37
      - ss_wcs_cold_high
-     - 2.23, slow
    * - track_dnl_low, no mismatch
      - at least 0.5 LSB
-     - 0.92 LSB
+     - 0.930 LSB
      - ff_bcs_hot_low
-     - 0.92 LSB
    * - track_dnl_high, no mismatch
      - at most 1.5 LSB
-     - 1.08 LSB
+     - 1.075 LSB
      - ff_bcs_hot_low
-     - 1.09 LSB
    * - buffer_stability
      - at least 45 deg
      - 75.2 deg
      - ss_wcs_cold_high
-     - 76.3 deg, typ
    * - buffer_startup
      - at most 40 ns
      - 3.60 ns
      - ff_wcs_cold_low
-     - 3.2 ns, slow
+   * - coarse_plate_rating
+     - at most 1.5 V
+     - 1.297 V
+     - ff_wcs_cold_high
    * - tail V_SD over V_DS,sat
      - at least 50 mV
      - 102 mV
      - ss_bcs_hot_low
-     - 92 mV, slow
    * - fine unit gate peak
      - at most 1.5 V
-     - 1.370 V
+     - 1.413 V
      - ss_wcs_cold_high
-     - 1.33 V, fast
 
-The locked column comes from `signoff run signoff/haltank.toml` as listed in
-the README. The last two rows are the design's own bounds (the tail's headroom
-and the lv devices' 1.5 V rating), not locked rows. Power is specified at typ
-only, and the crossings draw 1.24 to 1.66 mW against its 4.6 mW limit.
+The README's results table gives the same rows at the locked corners.
+coarse_plate_rating is a row of the project's own configuration, and the last
+two rows are design bounds that only this table holds (the tail's headroom
+and the lv devices' 1.5 V rating). Power is specified at typ only, and the
+crossings draw 1.25 to 1.65 mW against its 4.6 mW limit.
 
 Both coverage ends sit closer to their limits at the crossings than at the
-locked corners. The thinner oxide of ff adds gate capacitance in the core pair
-and the fine units, and wcs adds 10 % to the MIMs, so ff with wcs is the
-heaviest tank. The slow corner pairs wcs with the thicker oxide of ss, which
-partly cancels. At 1.32 V, 0 C and wcs, all-off reads 2.5547 GHz at ff against
-2.5910 GHz at ss. In the same way ss with bcs is the lightest tank, and all-on
-at 1.08 V, 70 C and bcs reads 2.3317 GHz at ss against 2.3052 GHz at ff.
+locked corners, each with about 0.3 % to spare. The thinner oxide of ff adds
+gate capacitance in the core pair and the fine units, and wcs adds 10 % to
+the MIMs, so ff with wcs is the heaviest tank. The slow corner pairs wcs with
+the thicker oxide of ss, which partly cancels (2.6024 GHz all off at ss, wcs,
+1.32 V, 0 C). In the same way ss with bcs is the lightest tank. The window
+between the lightest all-on tank and the heaviest all-off tank is
+2.5593/2.3425 = 1.093 against the 2.55/2.35 = 1.085 that the limits need, so
+there is little left to trade between the two ends.
 
-All-off coverage at ff, wcs, 1.32 V, 0 C
-----------------------------------------
+The first cut
+-------------
 
-The cover_off bench reads 2.5547 GHz at this crossing, 0.18 % over the limit.
-The 3 to 9 ns window still reads high, as noted under frequency settling in
-signoff/pending, and the late window reads 2.5460 GHz, 0.16 % under it. The
-coverage window itself is narrow. The heaviest all-off tank and the lightest
-all-on tank leave 2.5460/2.3317 = 1.092 between them, against the 2.55/2.35 =
-1.085 that the limits need.
-
-A trim of the padding MIM in cells/haltank.sp from 13.5 um to 13.36 um
-(276 to 270 fF at typical) centred the window and was tried on the first cut.
-Each figure below is one `signoff sim` run on the schematic.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - Before
-     - After
-   * - cover_off over 24 to 30 ns, ff, wcs, 1.32 V, 0 C
-     - 2.5460 GHz
-     - 2.5577 GHz
-   * - cover_off, same crossing
-     - 2.5547 GHz
-     - 2.5666 GHz
-   * - cover_on, ss, bcs, 1.08 V, 70 C
-     - 2.3317 GHz
-     - 2.3394 GHz
-   * - cover_on, locked fast, 70 C
-     - 2.2992 GHz
-     - 2.3066 GHz
-
-The trim was not kept. Drawing the fine array took the shunt MIM of the fine
-bank from 181 to 123 fF, which removes about 6.7 fF from the tank at all off,
-as much as the trim did. Both together would have moved the lightest all-on
-tank to within a few MHz of 2.35 GHz.
-
-Coverage ends on the final design
----------------------------------
-
-The four crossings of the passives against the transistors were run again on
-the final design, with the drawn fine array extracted, the 123 fF shunt MIM,
-the 13.5 um padding and the settled start of the oscillator benches, by
-`make crossed CROSSING=ss_bcs_hot_low,ss_bcs_hot_high,ff_wcs_cold_low,ff_wcs_cold_high`
-(13 runs, 31.8 CPU-minutes, 14.5 minutes of wall time on a shared machine).
-Their rows in doc/crossed_corners.csv are from that run, and the rows of the
-other crossings are still the first cut's.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Crossing
-     - Row
-     - Limit
-     - Final design
-   * - ss, bcs, 1.08 V, 70 C
-     - coverage, all caps on
-     - at most 2.35 GHz
-     - 2.3425 GHz
-   * - ss, bcs, 1.32 V, 70 C
-     - coverage, all caps on
-     - at most 2.35 GHz
-     - 2.3351 GHz
-   * - ff, wcs, 1.08 V, 0 C
-     - coverage, all caps off
-     - at least 2.55 GHz
-     - 2.5662 GHz
-   * - ff, wcs, 1.32 V, 0 C
-     - coverage, all caps off
-     - at least 2.55 GHz
-     - 2.5593 GHz
-   * - ss, bcs, 1.08 V, 70 C
-     - fine span
-     - at least 2
-     - 2.61
-   * - ff, wcs, 1.08 V, 0 C
-     - fine span
-     - at least 2
-     - 2.46
-
-Both ends are met and keep about 0.3 % each. The window between the lightest
-all-on tank and the heaviest all-off tank is 2.5593/2.3425 = 1.093 against
-the 1.085 that the limits need, so there is little left to trade between
-them. At ss, bcs, 1.08 V and 70 C the lo bench also gives 100.8 % of vdd of
-LO swing, 102 mV of tail margin and a peak unit gate voltage of 1.16 V.
+The first cut ran the eight first crossings on the schematic fine array, with
+the oscillator benches read over 3 to 9 ns after a large start-up kick. Every
+row was met in that window, but all off at ff, wcs, 1.32 V and 0 C read
+2.5547 GHz there and 2.5460 GHz over 24 to 30 ns, under the limit. A trim of
+the padding MIM from 13.5 to 13.36 um mended it on the first cut and was not
+kept, because drawing the fine array took the fine bank's shunt MIM from 181
+to 123 fF, which removed about as much from the tank.
 
 Not run
 -------
@@ -308,9 +216,8 @@ Not run
   ss at 1.32 V has more headroom than the locked slow corner.
 - lo at ff, wcs. The passives move only the tank there, which cover_off
   covers, and ff_bcs_hot_low runs lo at the same process and supply.
-- The late all-off window anywhere but ff_wcs_cold_high, and any late all-on
-  window. Settling lowers the frequency, so the 3 to 9 ns window of the all-on
-  rows is on the safe side.
+- A late window at any crossing. The settling record of the locked corners is
+  in the README.
 - The logic bench, which has no corners.
 
 Running
@@ -318,10 +225,6 @@ Running
 
 `make crossed` runs every crossing, at most three `signoff sim` runs at once,
 and writes doc/crossed_corners.csv. `make crossed CROSSING=a,b` reruns the
-named crossings and keeps the table's other rows. The table was made by one
-full `make crossed` run of the first eight crossings (49 runs, 58.5
-CPU-minutes, 19.5 minutes of wall time on a shared machine), then
-`make crossed CROSSING=ss_bcs_hot_high,ff_wcs_cold_high` (4.5 CPU-minutes)
-and `make crossed CROSSING=ff_wcs_cold_high` once cover_off_late was added
-(9.3 CPU-minutes, 7.2 minutes). An oscillator transient took 2 to
-2.5 minutes of wall time, start-up about 5.5 and the late window 7.
+named crossings and keeps the table's other rows, and
+`python3 tools/crossed_corners.py --table` writes the table again from the
+runs in build/crossed.
