@@ -162,6 +162,22 @@ Whole oscillator
   [spice] options of both configurations) the run took 208 CPU-seconds and
   gave the same frequency to within 0.001 ppm. The start-up runs, which were
   not slowed in this way, now take a 3 ps step and stop at 18 ns.
+- With the off plates biased to a defined level and started at it, the
+  settling record got worse at typ and slow: all off at 0 C now reads 164 ppm
+  (typ) and 172 ppm (slow) above the same run's 24 to 29 ns window, against
+  78 and 69 ppm before, while fast at 0 C improved from -149 to -70 ppm.
+  The cover_off deck at typ and 0 C, rerun in ngspice with every slow node
+  written out and averaged over whole cycles, showed the plates within 7 mV of
+  their level throughout, and the frequency falling by 434 kHz from the
+  window to 24 to 29 ns while the PMOS gates' mean fell by 3.5 mV and the tail
+  mirror's gate line by 0.4 mV. The measured run does not start where the
+  settling run ended. Its pbias averages 106.6 mV against the settling run's
+  98.6 mV, and its tank common mode settles 7 mV above the level the kick is
+  centred on, so the gates' mean sits about 5 mV above pbias in the window
+  and falls toward it through 22 kohm with a time constant near 13 ns. The
+  old plates crept up over the same time and raised the frequency, which had
+  hidden part of this. Presetting the gates nearer the measured run's pbias
+  has not been tried.
 - drift and pnoise first read a 2 to 6 ns window, which holds only eight
   whole cycles, so the frequency reader refused them and the whole run gave
   no stretch figure. They now read 2 to 7 ns, ten cycles at 2.2 GHz.

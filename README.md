@@ -89,7 +89,7 @@ The lo bench also prints the figures that guard the headroom and the device limi
 
 The stretch rows are estimates and gate nothing. The phase noise is a Leeson estimate: the carrier and swing come from the transient, the tank's Q and parallel resistance from a .noise run with the core off (where the output noise is 4kT Re Z), and the noise factor from a .noise run at the running bias, as the share of the inductor's loss in the total. The frequency rises with temperature where the inductor's loss alone would pull it down by about 39 ppm/C. The next section gives the cause.
 
-The crossings of supply, temperature and process that the locked corners leave out (ss cold at 1.32 V, ff hot at 1.08 V, sf and fs at both ends, and the passives set against the transistors) were run outside CI by `make crossed`. doc/crossed_corners.rst gives the outcome.
+The crossings of supply, temperature and process that the locked corners leave out (ss cold at 1.32 V, ff hot at 1.08 V, sf and fs at both ends, and the passives set against the transistors) were run outside CI by `make crossed` on the final design. Every row and design bound was met at all ten crossings, with about 0.3 % to spare at both coverage ends (all on 2.3425 GHz at ss, bcs, 1.08 V, 70 C, all off 2.5593 GHz at ff, wcs, 1.32 V, 0 C). doc/crossed_corners.rst gives the outcome.
 
 ### Coarse plate bias
 
