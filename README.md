@@ -62,30 +62,31 @@ The figures below come from one `signoff run signoff/haltank.toml` over typ (tt,
 
 | row | limit | typical | worst corner | bench |
 |---|---|---|---|---|
-| coverage, all caps on | at most 2.35 GHz | 2.2319 GHz (0 C), 2.2386 GHz (70 C) | 2.3056 GHz, fast 70 C | cover_on |
-| coverage, all caps off | at least 2.55 GHz | 2.6541 GHz (0 C), 2.6797 GHz (70 C) | 2.6117 GHz, slow 0 C | cover_off |
-| mean track step at coarse 64 | at most 90 kHz | 69.7 kHz | 77.4 kHz, fast | track |
+| coverage, all caps on | at most 2.35 GHz | 2.2319 GHz (0 C), 2.2387 GHz (70 C) | 2.3056 GHz, fast 70 C | cover_on |
+| coverage, all caps off | at least 2.55 GHz | 2.6540 GHz (0 C), 2.6791 GHz (70 C) | 2.6118 GHz, slow 0 C | cover_off |
+| mean track step at coarse 64 | at most 90 kHz | 69.8 kHz | 77.4 kHz, fast | track |
 | rollover step, smallest (20 mismatch samples a corner) | at least 0.5 LSB | 0.771 LSB | 0.762 LSB, fast | fine_dnl |
 | rollover step, largest (20 mismatch samples a corner) | at most 1.5 LSB | 1.251 LSB | 1.264 LSB, fast | fine_dnl |
-| fine full scale over largest coarse step | at least 2 | 2.57 | 2.28, slow | span |
+| fine full scale over largest coarse step | at least 2 | 2.59 | 2.30, slow | span |
 | start-up to 0.5 Vpp, all caps on | at most 40 ns | 3.2 ns (0 C), 3.7 ns (70 C) | 11.6 ns, slow 70 C | startup |
-| power at 64,64 | at most 4.6 mW | 1.48 mW | | lo |
+| power at 64,64 | at most 4.6 mW | 1.49 mW | | lo |
 | LO swing at the driver input | at least 95 % of vdd | 104 % | | lo |
 | LO swing at the driver input, every corner | at least 90 % of vdd | 104 % | 101 %, fast | lo |
 | buffer self-bias phase margin | at least 45 deg | 76.3 deg | 76.3 deg, typ | buffer_loop |
 | buffer bias settling after enable | at most 40 ns | 3.2 ns | 3.2 ns, slow | buffer_start |
 | decoder testbench failures | 0 | 0 (RTL and gates) | | logic |
 | decoder outputs unknown | 0 | 0 (RTL and gates) | | logic |
+| off coarse plate, plate to switch gate (own row) | at most 1.5 V | 1.163 V (0 C), 1.101 V (70 C) | 1.270 V, fast 0 C | cover_off |
 | phase noise at 1 MHz, Leeson estimate (stretch) | at most -108 dBc/Hz | -115.7 dBc/Hz | -113.4 dBc/Hz, fast | pnoise |
-| drift at fixed codes (stretch) | at most 40 ppm/C | 85.1 ppm/C (2.4175 GHz at 0 C, 2.4320 GHz at 70 C) | 114.7 ppm/C, fast (48.1 slow) | drift |
+| drift at fixed codes (stretch) | at most 40 ppm/C | 83.1 ppm/C (2.4175 GHz at 0 C, 2.4316 GHz at 70 C) | 113.2 ppm/C, fast (45.6 slow) | drift |
 
-The model's agreement row and the three rows of the logic flow are not built yet and stand in signoff/pending. The run also checks the planted fault in tests/faults/fine_bank_divider_swapped.patch, which swaps the sizes of the fine bank's series and shunt MIMs, and fine_span must miss with it. In that run the stretch rows gave no figure, because drift and pnoise then read a 2 to 6 ns window with fewer than ten whole cycles. Their window is now 2 to 7 ns, and their figures in the table come from the same run in .ci/run on a clean clone after that change, whose other rows gave the same figures.
+The model's agreement row and the three rows of the logic flow are not built yet and stand in signoff/pending. The run also checks the planted fault in tests/faults/fine_bank_divider_swapped.patch, which swaps the sizes of the fine bank's series and shunt MIMs, and fine_span must miss with it. The off coarse plate row is the project's own, not the specification's, and holds the coarse switches inside the lv devices' 1.5 V rating.
 
 The span bench converts both steps to Hz with the typical tank at each end (0.585 and 0.851 pF with the inductor's pull) at every corner, not with each corner's own oscillator frequency. With all units off it also prints the divider ratio (0.581 typ, 0.589 slow) and the capacitance of one bank node with everything on it (190.8 fF typ, 202.3 fF slow, 179.4 fF fast).
 
 The rollover rows run 20 fixed-seed mismatch samples at each corner. Without mismatch (`signoff sim signoff/haltank.toml fine_dnl --corner typ --samples 0`) the rollover steps lie between 0.936 and 1.067 LSB at typ.
 
-The lo bench also prints the figures that guard the headroom and the device limits. At the operating point the fixed tail unit keeps 274 mV of V_SD over its V_DS,sat at typ and 92 mV at slow. The fine units' gates peak at 1.28 V at typ and 1.36 V at fast. With en low the IP draws 126 uA at typ (116 uA slow, 142 uA fast), which is the reference branch, the PMOS gate replica and the bias dividers.
+The lo bench also prints the figures that guard the headroom and the device limits. At the operating point the fixed tail unit keeps 274 mV of V_SD over its V_DS,sat at typ and 92 mV at slow. The fine units' gates peak at 1.28 V at typ and 1.36 V at fast. With en low the IP draws 138 uA at typ (123 uA slow, 165 uA fast), which is the reference branch, the PMOS gate replica, the bias dividers and the coarse bank's rest follower.
 
 The stretch rows are estimates and gate nothing. The phase noise is a Leeson estimate: the carrier and swing come from the transient, the tank's Q and parallel resistance from a .noise run with the core off (where the output noise is 4kT Re Z), and the noise factor from a .noise run at the running bias, as the share of the inductor's loss in the total. The frequency rises with temperature where the inductor's loss alone would pull it down by about 39 ppm/C. The next section gives the cause.
 
@@ -139,19 +140,19 @@ Every oscillator bench starts close to the oscillator's steady state, as benches
 
 The first cut started every run with a 0.2 V offset held across the inductor, whose 9 ohm DC path turned it into 22 mA and about seven times the tank's final energy. The first cycles then swung 1.7 V and left every coupling capacitor away from its settled level, so the 3 to 9 ns window read 0.33 % high. doc/failures.rst gives the runs that found this. Two slow processes remain in the design. The swing relaxes to its current limit over some 3 ns, with the tail mirror's gate line, which the tail's ripple reaches through the units' drains. The off coarse plates pump up from rest with a time constant of 15 to 20 ns at typ, so the measured run starts them at their running level (see Coarse plate bias).
 
-`make settle-check` runs cover_off and track at each corner twice, once as signoff runs them and once read over 24 to 29 ns, and a 60 ns start-up at codes 64,64 that gives the time after enable until the frequency holds within 40 ppm. It writes doc/settle_check.csv.
+`make settle-check` runs cover_off and track at each corner twice, once as signoff runs them and once read over 24 to 29 ns, and a 120 ns start-up at codes 64,64 and a 1.5 ps step that gives the time after enable until the frequency holds within 40 ppm. It writes doc/settle_check.csv.
 
-The record, `make settle-check` on the extracted array, with the 60 ns start-up runs analysed from the same folders:
+The record, `make settle-check` on the extracted array with the rest-biased coarse plates:
 
 | corner | cover_off 0 C | cover_off 70 C | track fine 0 | track fine 127 | track step |
 |---|---|---|---|---|---|
-| typ | +78 ppm | +89 ppm | +72 ppm | +67 ppm | +0.14 % |
-| slow | +69 ppm | +53 ppm | -47 ppm | -48 ppm | +0.01 % |
-| fast | -149 ppm | -52 ppm | +34 ppm | +34 ppm | +0.01 % |
+| typ | +164 ppm | +131 ppm | +97 ppm | +91 ppm | +0.16 % |
+| slow | +172 ppm | +87 ppm | -17 ppm | -19 ppm | +0.03 % |
+| fast | -70 ppm | +12 ppm | +59 ppm | +59 ppm | +0.02 % |
 
-Each figure is the window's reading against the same run read over 24 to 29 ns, held to 100 ppm (the track step to 1 %). The track step holds at every corner, and so does every frequency but all off at fast and 0 C, whose window reads 149 ppm low. That case stays in signoff/pending.
+Each figure is the window's reading against the same run read over 24 to 29 ns, held to 100 ppm (the track step to 1 %). The track step holds at every corner, and so do nine of the twelve frequencies. All off at 0 C reads 164 ppm high at typ and 172 ppm at slow, and all off at 70 C 131 ppm high at typ. On the previous coarse bank the same record gave +78, +69 and -149 ppm for all off at 0 C (typ, slow, fast). The PMOS gates' mean sits some 5 mV above pbias in the window and relaxes through 22 kohm, which the old plates' creep had partly offset (doc/failures.rst). These cases stay in signoff/pending. The errors are a few hundredths of the coverage rows' margins.
 
-After enable the frequency does not come within 40 ppm of its final value in a 60 ns run at any corner. At codes 64,64 it comes within 1000 ppm 24 ns after enable at typ (27 C), 34 ns at slow (0 C) and 15 ns at fast (70 C), and within 200 ppm after 38 ns at typ and 35 ns at fast. Between 40 to 50 ns and 50 to 61 ns it still moves by 125 ppm at typ, 525 ppm at slow and -98 ppm at fast. Enable lifts the tank's common mode by about 0.4 V, which the coupling capacitors carry onto the PMOS gates, and their 22 kohm bias recovers with a time constant near 13 ns. A longer run is needed to give the settling time to 40 ppm.
+After enable at codes 64,64 the frequency comes within 40 ppm of its value over the run's last 40 cycles 64.7 ns after enable at typ (27 C), 95.3 ns at slow (0 C) and 59.4 ns at fast (70 C), in 120 ns runs at a 1.5 ps step. It comes within 1000 ppm after 25.5, 46.3 and 15.7 ns. At slow the frequency still moves by -80 ppm between 80 to 100 ns and 100 to 121 ns, so the slow figure is not final (typ -7.6 ppm, fast +3.3 ppm). Enable lifts the tank's common mode by about 0.4 V, which the coupling capacitors carry onto the PMOS gates, and their 22 kohm bias recovers with a time constant near 13 ns. The off coarse plates also pump up from rest after enable.
 
 doc/step_check.csv is the step-halving record of every oscillator bench at typ on the extracted array, written by `make step-check`. Halving the maximum step from 1.5 to 0.75 ps moved every frequency by 28 to 38 ppm, under the 50 ppm that the step must hold. Halving the start-up bench's 3 ps step to 1.5 ps left both start-up times unchanged (3.215 ns at 0 C, 3.680 ns at 70 C). Its CPU times were taken with seven to nine simulations sharing the 8 cores.
 
