@@ -161,7 +161,11 @@ Whole oscillator
   4 ps settling run of the same circuit (5 of 54). With KLU (option klu in the
   [spice] options of both configurations) the run took 208 CPU-seconds and
   gave the same frequency to within 0.001 ppm. The start-up runs, which were
-  not slowed in this way, now take a 3 ps step and stop at 18 ns.
+  not slowed in this way, now take a 3 ps step and stop at 18 ns. In .ci/run
+  on a clean clone this took ngspice's analysis time from 128 to 91
+  CPU-minutes, but the whole run only from 187 to 177 CPU-minutes, because
+  with eight simulations sharing the cores an oscillator run still took about
+  250 CPU-seconds of analysis, and the rest of the run was not touched.
 - With the off plates biased to a defined level and started at it, the
   settling record got worse at typ and slow: all off at 0 C now reads 164 ppm
   (typ) and 172 ppm (slow) above the same run's 24 to 29 ns window, against

@@ -156,7 +156,7 @@ After enable at codes 64,64 the frequency comes within 40 ppm of its value over 
 
 doc/step_check.csv is the step-halving record of every oscillator bench at typ on the extracted array, written by `make step-check`. Halving the maximum step from 1.5 to 0.75 ps moved every frequency by 28 to 38 ppm, under the 50 ppm that the step must hold. Halving the start-up bench's 3 ps step to 1.5 ps left both start-up times unchanged (3.215 ns at 0 C, 3.680 ns at 70 C). Its CPU times were taken with seven to nine simulations sharing the 8 cores.
 
-A whole `signoff run signoff/haltank.toml` took 31.4 minutes and 190 CPU-minutes on 8 cores, measured while `make settle-check` ran three simulations beside it. .ci/run on a clean clone, with nothing else running, took 26.8 minutes and 187 CPU-minutes (user time) in all, pytest and signoff/fine_array.toml included. ngspice's own analysis time was 128 CPU-minutes: cover_on and cover_off 59, track 14, lo 13, drift 5 and the six 20 ns start-up runs 37. One oscillator run costs 200 to 380 CPU-seconds (the 8 ns settling run at 4 ps and the 13.5 ns measured run at 1.5 ps), over its 2-minute budget, and the whole run is over the 150 CPU-minutes budgeted, which signoff/pending lists. `signoff run signoff/fine_array.toml` takes under a minute.
+.ci/run on a clean clone, with nothing else running, took 28.1 minutes and 177 CPU-minutes (user time) in all, pytest and signoff/fine_array.toml included, against the budget of 150 CPU-minutes, which signoff/pending lists. ngspice's own analysis time was 91 CPU-minutes: cover_on and cover_off 50, the six start-up runs 14, lo 11, track 10 and drift 5. One oscillator run of cover_on or cover_off costs about 250 CPU-seconds of analysis with eight simulations sharing the cores (the 8 ns settling run at 4 ps and the 13.5 ns measured run at 1.5 ps). The other 86 CPU-minutes (60 fine_dnl samples at about 14 s each, every ngspice run's loading and operating points, the extraction and the post scripts) have not yet been split bench by bench. The run before KLU and the 3 ps start-up step took 187 CPU-minutes and 26.8 minutes. `signoff run signoff/fine_array.toml` takes under a minute.
 
 ## Drawn fine array
 
