@@ -176,14 +176,12 @@ def simulate(job):
     with open(folder + ".log", "w") as handle:
         handle.write(" ".join(command) + "\n" + result.stdout + result.stderr)
 
-    values = printed_figures(result.stdout, bench, crossing)
-    values.update(post_figures(folder))
     print(f"{crossing} {bench}: {seconds:.0f} s, exit {result.returncode}", flush=True)
-    return values
+    return reread(job)
 
 
 def reread(job):
-    """Figures of a run already made, from its printout and post logs."""
+    """Figures of a run, from its logged printout and post logs."""
     crossing, bench = job
     folder = os.path.join(RUNS, crossing, bench)
     if not os.path.exists(folder + ".log"):

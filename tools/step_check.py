@@ -38,8 +38,12 @@ def cpu_seconds(bench, where):
     return float(times[-1])
 
 
+def step_of(bench):
+    return STEP.get(bench, STEP_OTHERS)
+
+
 def halved_step(bench):
-    return f"max_step={STEP.get(bench, STEP_OTHERS) / 2:.3g}"
+    return f"max_step={step_of(bench) / 2:.3g}"
 
 
 def nominal_run(bench):
@@ -64,7 +68,7 @@ def main():
                 if COMPARED.match(name):
                     other = halved[bench][where][name]
                     ppm = (other - value) / value * 1e6
-                    rows.append([bench, where or "-", name, f"{STEP.get(bench, STEP_OTHERS) * 1e12:g}",
+                    rows.append([bench, where or "-", name, f"{step_of(bench) * 1e12:g}",
                                  f"{value:.6f}", f"{other:.6f}", f"{ppm:.1f}", f"{seconds[where]:.0f}"])
 
     with open("doc/step_check.csv", "w", newline="") as handle:
