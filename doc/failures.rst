@@ -166,6 +166,9 @@ Whole oscillator
   CPU-minutes, but the whole run only from 187 to 177 CPU-minutes, because
   with eight simulations sharing the cores an oscillator run still took about
   250 CPU-seconds of analysis, and the rest of the run was not touched.
+- With KLU switched on for every run, pnoise gave no figure: ngspice refuses
+  a noise analysis on KLU and left no spectrum to write. Its two noise runs
+  now set option sparse first.
 - With the off plates biased to a defined level and started at it, the
   settling record got worse at typ and slow: all off at 0 C now reads 164 ppm
   (typ) and 172 ppm (slow) above the same run's 24 to 29 ns window, against

@@ -136,7 +136,7 @@ The drift is the core's, and it is a large-signal effect. At the operating point
 
 ### Simulation settings
 
-Every oscillator bench starts close to the oscillator's steady state, as benches/osc_start.sp sets it up. After the operating point with en high, an 8 ns run at a 4 ps step gives the running common mode and the levels of the slow nodes: the PMOS gates, the tail mirror's gate line, the buffers' self-bias and the bank nodes. It also gives the tank's amplitude, from which each off coarse plate starts at its running level. The measured run starts from those levels. Its 70 mV differential kick, centred on that common mode, holds about the tank's final energy in the inductor, and each AC-coupled node starts at its share of the kick. The run stops at 13.5 ns with a 1.5 ps maximum step, and the frequency is read from interpolated zero crossings of v(xdut.tp) - v(xdut.tn) over 8.5 to 13.5 ns (tools/freq.py). drift, pnoise and the code sweeps read 2 to 7 ns, because they compare runs that start alike or draw curves that no row reads. The start-up bench starts from the operating point with en low and a 1 mV offset, raises en at 1 ns with a 50 ps edge and runs 18 ns at a 3 ps maximum step, because the swing's envelope and not its phase sets the start-up time. Every simulation uses ngspice's KLU solver, which halved the oscillator runs against the default sparse solver with the same frequency to 0.001 ppm. The noise runs of pnoise switch back to the sparse solver, because ngspice has no noise analysis on KLU.
+Every oscillator bench starts close to the oscillator's steady state, as benches/osc_start.sp sets it up. After the operating point with en high, an 8 ns run at a 4 ps step gives the running common mode and the levels of the slow nodes: the PMOS gates, the tail mirror's gate line, the buffers' self-bias and the bank nodes. It also gives the tank's amplitude, from which each off coarse plate starts at its running level. The measured run starts from those levels. Its 70 mV differential kick, centred on that common mode, holds about the tank's final energy in the inductor, and each AC-coupled node starts at its share of the kick. The run stops at 13.5 ns with a 1.5 ps maximum step, and the frequency is read from interpolated zero crossings of v(xdut.tp) - v(xdut.tn) over 8.5 to 13.5 ns (tools/freq.py). drift, pnoise and the code sweeps read 2 to 7 ns, because they compare runs that start alike or draw curves that no row reads. The start-up bench starts from the operating point with en low and a 1 mV offset, raises en at 1 ns with a 50 ps edge and runs 18 ns at a 3 ps maximum step, because the swing's envelope and not its phase sets the start-up time. Every simulation uses ngspice's KLU solver. On cover_off at typ, 0 C, run directly in ngspice with four runs side by side, it took 208 CPU-seconds against the default sparse solver's 405, with the same frequency to 0.001 ppm. In .ci/run, with eight runs sharing the cores, the oscillator runs gained less (see below). The noise runs of pnoise switch back to the sparse solver, because ngspice has no noise analysis on KLU.
 
 The first cut started every run with a 0.2 V offset held across the inductor, whose 9 ohm DC path turned it into 22 mA and about seven times the tank's final energy. The first cycles then swung 1.7 V and left every coupling capacitor away from its settled level, so the 3 to 9 ns window read 0.33 % high. doc/failures.rst gives the runs that found this. Two slow processes remain in the design. The swing relaxes to its current limit over some 3 ns, with the tail mirror's gate line, which the tail's ripple reaches through the units' drains. The off coarse plates pump up from rest with a time constant of 15 to 20 ns at typ, so the measured run starts them at their running level (see Coarse plate bias).
 
