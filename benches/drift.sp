@@ -2,6 +2,4 @@
 .param amp=4 coarse=64 fine=64 en_at=-1
 .include benches/osc_start.sp
 .param runs=2 temp_first=0 temp_second=70
-* Both runs start alike, so an early window serves the difference between them.
-.param read_from=2n run_stop=7n
 .end

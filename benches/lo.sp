@@ -32,11 +32,11 @@ let margin = 1000 * (v(vdd) - v(xdut.xtail.d0) - @n.xdut.xtail.xf0.nsg13_lv_pmos
 echo "tail_margin_mv = $&margin"
 
 * DISABLED
+* The supply current with en low is a DC figure, so it comes from the operating point.
 alterparam en_at = 1
 reset
-tran 10p 10n
-meas tran idle_a avg i(vsupply) from=5n to=10n
-let idle = -idle_a * 1e6
+op
+let idle = -i(vsupply) * 1e6
 echo "disabled_ua = $&idle"
 .endc
 .end

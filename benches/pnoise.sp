@@ -1,8 +1,6 @@
 * haltank phase noise, a Leeson estimate from .noise, coarse 64 and fine 64
 .param amp=4 coarse=64 fine=64 en_at=-1
 .include benches/osc_start.sp
-* The carrier and swing of a Leeson estimate need no settled window.
-.param read_from=2n run_stop=7n
 
 .control
 set num_threads=1

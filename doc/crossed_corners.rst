@@ -10,8 +10,11 @@ block once at the crossings that the locked corners leave out. These runs are
 outside CI and gate nothing, and the locked corners are unchanged.
 
 Every figure here is from the final design: the drawn fine array extracted,
-the coarse bank with its rest-biased off plates, and the settled start of the
-oscillator benches. The first cut's runs, and what they found, are summarised
+and the coarse bank with its rest-biased off plates. The oscillator benches
+then started from one 8 ns settling run and read 8.5 to 13.5 ns; the table
+has not been rerun with their present start (two settling passes, read from
+1 ns), which moves the frequencies at the locked corners by up to a few
+hundred ppm. The first cut's runs, and what they found, are summarised
 at the end.
 
 Crossings

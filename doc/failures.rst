@@ -192,6 +192,48 @@ Whole oscillator
   numbers plots by the analyses before them, so after the settling and
   measured runs that name was gone. It now takes the plot before the
   integrated one.
+- The measured run did not start where the settling run had ended, and the
+  gates were not the only cause. Runs of cover_off at typ, 0 C, codes 0,0,
+  run directly in ngspice for 20 to 30 ns with every slow node written out
+  and averaged over whole cycles, showed the frequency 1270 ppm above the
+  same run's 24 to 29 ns reading in its first 5 ns, falling with a time
+  constant near 3 ns. A longer settling run (16 ns against 8 ns) changed
+  nothing. Presetting the gates and the bank nodes at their DC levels did
+  not help either. The measured run started the tail's own nodes (the tail,
+  the units' drains, the replica) at their DC levels, so the start stepped
+  them and, through the units' drain capacitance, lifted the mirror's gate
+  line by 2.7 mV, which then relaxed. Every AC-coupled node also jumped
+  over the first cycles away from its preset: the PMOS gates' mean by about
+  +10 mV, because their capacitance is not linear over the swing.
+- Three intermediate fixes failed. Starting the tail's nodes at the
+  settling run's means cut the gate line's jump to 0.7 mV but left the
+  frequency 950 ppm high at first. A second pass that measured each node's
+  jump over its first two cycles and took it out also moved the tail's own
+  nodes by their jump, which sent them the wrong way, because those nodes
+  follow within a cycle and are not set by their start. Without the tail's
+  nodes preset, the gate line jumped by 3.3 mV in both passes and the
+  correction could not keep up with its 3 ns recovery. A second pass of
+  3 ns at a 5 ps step left the first window 108 ppm high.
+- Two more passes of cover_off at typ, 0 C (signoff sim, the measured run read
+  from 0 to 15 ns) set the gates' target. With the gates started at the
+  second pass's own last gate mean instead of pbias, the first window read
+  1060 ppm high, because the gates are still far from settled after 4 ns.
+  With pbias as their target, typ at 0 C held within 30 ppm from 0.5 ns
+  on, but typ at 70 C read 236 ppm high over 1 to 6 ns and fell with a
+  time constant near 2.5 ns. Taking out the tank common mode's own jump
+  in the second pass, and scaling the kick by the second pass's swing,
+  brought typ at 70 C only to 203 ppm. The rest of that error has not been
+  traced.
+- What is taken: a first pass of 4 ns at a 6 ps step from the DC levels,
+  and a second of 4 ns from its last cycles. The second pass's jumps come
+  out of the slow nodes, each set to where it settles (the PMOS gates at
+  pbias, the bank nodes at their DC level, an off plate at rest plus 0.67
+  of the single-ended amplitude, the gate line and the buffers' self-bias
+  at the last cycles); the tail's own nodes start at the last cycles; the
+  kick is centred and sized from the second pass. The measured run then
+  reads from 1 ns. drift at typ moved from 83.07 to 90.22 ppm/C with the
+  passes (before the common-mode and kick corrections), because the old
+  early window at 0 C had read about 600 ppm high.
 
 Drawn fine array
 ----------------
