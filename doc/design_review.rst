@@ -137,10 +137,11 @@ and L3 concern the code search and the coarse hop, which are not built yet).
        extracted array, 40 more rollover samples at slow and fast, the
        array's own checks, the model, the flow and two more faults would add
        about 80. On a 2-core machine that passes CI's 120 minutes.
-     - Start-up runs stop at 20 ns, every oscillator bench starts from the
-       settled state and reads a shorter window, and faults aim at short
-       benches (span and LVS). The whole run stays at or under
-       150 CPU-minutes.
+     - Start-up runs stop at 18 ns at a 3 ps step, every oscillator bench
+       starts from two settling passes at a 6 ps step and reads 1 to 6 ns,
+       every simulation uses KLU, and faults aim at short benches (span and
+       LVS). .ci/run on a clean clone took 124 CPU-minutes and 21.4 minutes
+       on 8 cores, under the 150 CPU-minutes.
      - CPU-minutes and wall time of the whole run, recorded in the README.
    * - L4
      - serious

@@ -231,9 +231,14 @@ Whole oscillator
   of the single-ended amplitude, the gate line and the buffers' self-bias
   at the last cycles); the tail's own nodes start at the last cycles; the
   kick is centred and sized from the second pass. The measured run then
-  reads from 1 ns. drift at typ moved from 83.07 to 90.22 ppm/C with the
-  passes (before the common-mode and kick corrections), because the old
-  early window at 0 C had read about 600 ppm high.
+  reads from 1 ns. drift at typ moved from 83.07 to 88.83 ppm/C, because
+  the old early window at 0 C had read about 600 ppm high. make
+  settle-check then put 7 of 12 window frequencies within 100 ppm, against
+  9 of 12 with the earlier start: better at 0 C (typ -14 against +164 ppm),
+  worse at 70 C (typ +200 against +131 ppm) and for track at slow (-142
+  against -17 ppm). .ci/run on a clean clone took 124 CPU-minutes against
+  177 before, because one oscillator run costs about 170 CPU-seconds in CI
+  against about 300.
 
 Drawn fine array
 ----------------

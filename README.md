@@ -58,13 +58,13 @@ Each block is one hand-written SPICE subcircuit in cells/, with the reasons for 
 
 ## Results
 
-The figures below come from one `signoff run signoff/haltank.toml` over typ (tt, 1.2 V, 27 C unless a temperature is given), slow (ss, 1.08 V, 0 C, wcs) and fast (ff, 1.32 V, 70 C, bcs). The fine array is its extracted netlist (capacitance only) in every bench, and the other blocks are schematics with junction areas and estimated wire loads, which signoff reports as "on the schematic". Every oscillator figure is read after the settled start described under simulation settings.
+The figures below come from one `signoff run signoff/haltank.toml`, the one in .ci/run on a clean clone recorded under Simulation settings, over typ (tt, 1.2 V, 27 C unless a temperature is given), slow (ss, 1.08 V, 0 C, wcs) and fast (ff, 1.32 V, 70 C, bcs). The fine array is its extracted netlist (capacitance only) in every bench, and the other blocks are schematics with junction areas and estimated wire loads, which signoff reports as "on the schematic". Every oscillator figure is read after the settled start described under simulation settings.
 
 | row | limit | typical | worst corner | bench |
 |---|---|---|---|---|
-| coverage, all caps on | at most 2.35 GHz | 2.2319 GHz (0 C), 2.2387 GHz (70 C) | 2.3056 GHz, fast 70 C | cover_on |
-| coverage, all caps off | at least 2.55 GHz | 2.6540 GHz (0 C), 2.6791 GHz (70 C) | 2.6118 GHz, slow 0 C | cover_off |
-| mean track step at coarse 64 | at most 90 kHz | 69.8 kHz | 77.4 kHz, fast | track |
+| coverage, all caps on | at most 2.35 GHz | 2.2315 GHz (0 C), 2.2386 GHz (70 C) | 2.3054 GHz, fast 70 C | cover_on |
+| coverage, all caps off | at least 2.55 GHz | 2.6537 GHz (0 C), 2.6794 GHz (70 C) | 2.6114 GHz, slow 0 C | cover_off |
+| mean track step at coarse 64 | at most 90 kHz | 70.3 kHz | 77.7 kHz, fast | track |
 | rollover step, smallest (20 mismatch samples a corner) | at least 0.5 LSB | 0.771 LSB | 0.762 LSB, fast | fine_dnl |
 | rollover step, largest (20 mismatch samples a corner) | at most 1.5 LSB | 1.251 LSB | 1.264 LSB, fast | fine_dnl |
 | fine full scale over largest coarse step | at least 2 | 2.59 | 2.30, slow | span |
@@ -76,9 +76,9 @@ The figures below come from one `signoff run signoff/haltank.toml` over typ (tt,
 | buffer bias settling after enable | at most 40 ns | 3.2 ns | 3.2 ns, slow | buffer_start |
 | decoder testbench failures | 0 | 0 (RTL and gates) | | logic |
 | decoder outputs unknown | 0 | 0 (RTL and gates) | | logic |
-| off coarse plate, plate to switch gate (own row) | at most 1.5 V | 1.163 V (0 C), 1.101 V (70 C) | 1.270 V, fast 0 C | cover_off |
-| phase noise at 1 MHz, Leeson estimate (stretch) | at most -108 dBc/Hz | -115.7 dBc/Hz | -113.4 dBc/Hz, fast | pnoise |
-| drift at fixed codes (stretch) | at most 40 ppm/C | 83.1 ppm/C (2.4175 GHz at 0 C, 2.4316 GHz at 70 C) | 113.2 ppm/C, fast (45.6 slow) | drift |
+| off coarse plate, plate to switch gate (own row) | at most 1.5 V | 1.161 V (0 C), 1.105 V (70 C) | 1.270 V, fast 0 C | cover_off |
+| phase noise at 1 MHz, Leeson estimate (stretch) | at most -108 dBc/Hz | -115.8 dBc/Hz | -113.3 dBc/Hz, fast | pnoise |
+| drift at fixed codes (stretch) | at most 40 ppm/C | 88.8 ppm/C (2.4161 GHz at 0 C, 2.4311 GHz at 70 C) | 118.4 ppm/C, fast (49.9 slow) | drift |
 
 The model's agreement row and the three rows of the logic flow are not built yet and stand in signoff/pending. The run also checks the planted fault in tests/faults/fine_bank_divider_swapped.patch, which swaps the sizes of the fine bank's series and shunt MIMs, and fine_span must miss with it. The off coarse plate row is the project's own, not the specification's, and holds the coarse switches inside the lv devices' 1.5 V rating.
 
@@ -86,7 +86,7 @@ The span bench converts both steps to Hz with the typical tank at each end (0.58
 
 The rollover rows run 20 fixed-seed mismatch samples at each corner. Without mismatch (`signoff sim signoff/haltank.toml fine_dnl --corner typ --samples 0`) the rollover steps lie between 0.936 and 1.067 LSB at typ.
 
-The lo bench also prints the figures that guard the headroom and the device limits. At the operating point the fixed tail unit keeps 274 mV of V_SD over its V_DS,sat at typ and 92 mV at slow. The fine units' gates peak at 1.28 V at typ and 1.36 V at fast. With en low the IP draws 138 uA at typ (123 uA slow, 165 uA fast), which is the reference branch, the PMOS gate replica, the bias dividers and the coarse bank's rest follower.
+The lo bench also prints the figures that guard the headroom and the device limits. At the operating point the fixed tail unit keeps 274 mV of V_SD over its V_DS,sat at typ and 92 mV at slow. The fine units' gates peak at 1.28 V at typ and 1.36 V at fast. At the operating point with en low the IP draws 136 uA at typ (121 uA slow, 164 uA fast), which is the reference branch, the PMOS gate replica, the bias dividers and the coarse bank's rest follower.
 
 The stretch rows are estimates and gate nothing. The phase noise is a Leeson estimate: the carrier and swing come from the transient, the tank's Q and parallel resistance from a .noise run with the core off (where the output noise is 4kT Re Z), and the noise factor from a .noise run at the running bias, as the share of the inductor's loss in the total. The frequency rises with temperature where the inductor's loss alone would pull it down by about 39 ppm/C. The next section gives the cause.
 
@@ -156,7 +156,7 @@ After enable at codes 64,64 the frequency comes within 40 ppm of its value over 
 
 doc/step_check.csv is the step-halving record of every oscillator bench at typ on the extracted array, written by `make step-check` with the earlier start (not rerun with the present one). Halving the maximum step from 1.5 to 0.75 ps moved every frequency by 28 to 38 ppm, under the 50 ppm that the step must hold. Halving the start-up bench's 3 ps step to 1.5 ps left both start-up times unchanged (3.215 ns at 0 C, 3.680 ns at 70 C). Its CPU times were taken with seven to nine simulations sharing the 8 cores.
 
-.ci/run on a clean clone, with nothing else running, took 28.1 minutes and 177 CPU-minutes (user time) in all, pytest and signoff/fine_array.toml included, against the budget of 150 CPU-minutes, which signoff/pending lists. ngspice's own analysis time was 91 CPU-minutes: cover_on and cover_off 50, the six start-up runs 14, lo 11, track 10 and drift 5. One oscillator run of cover_on or cover_off costs about 250 CPU-seconds of analysis with eight simulations sharing the cores (the 8 ns settling run at 4 ps and the 13.5 ns measured run at 1.5 ps). The other 86 CPU-minutes (60 fine_dnl samples at about 14 s each, every ngspice run's loading and operating points, the extraction and the post scripts) have not yet been split bench by bench. The run before KLU and the 3 ps start-up step took 187 CPU-minutes and 26.8 minutes. `signoff run signoff/fine_array.toml` takes under a minute.
+.ci/run on a clean clone, with nothing else running, took 21.4 minutes and 124 CPU-minutes (user time) in all, pytest and signoff/fine_array.toml included, within the budget of 150 CPU-minutes that a 2-core machine needs to stay inside CI's 120 minutes. From the run folders' file times (eight simulations sharing the cores), the 60 fine_dnl samples took 23.4 minutes, cover_on 18.6, the six start-up runs 17.3, cover_off 17.0, drift 16.5, track 16.3, pnoise 8.7, lo 8.5, span 5.2 and the planted fault's three span runs 4.3. One oscillator run now costs about 165 to 185 CPU-seconds in CI, against about 290 to 300 with the earlier start, because its two settling passes at 6 ps cost less than the 8.5 ns lead-in at 1.5 ps that they replace. The run before that change took 28.1 minutes and 177 CPU-minutes, and the one before KLU and the 3 ps start-up step 26.8 minutes and 187 CPU-minutes. `signoff run signoff/fine_array.toml` takes under a minute.
 
 ## Drawn fine array
 
