@@ -74,6 +74,8 @@ let bank_rest = vector(2)
 let plate_rest = vector(7)
 let kick_size = vector(2)
 let k = 0
+* the tail's own nodes, levels 4 to 14 in the order of their .ic lines
+set tail_nodes = ( xdut.tail xdut.xtail.d0 xdut.xtail.d1 xdut.xtail.d2 xdut.xtail.d3 xdut.xtail.e0 xdut.xtail.e1 xdut.xtail.e2 xdut.xtail.rd xdut.xtail.rep xdut.pbias )
 
 while run[0] < runs
 
@@ -100,7 +102,7 @@ while run[0] < runs
   let level[2] = (v(xdut.xfine.bp) + v(xdut.xfine.bn))/2
   let level[3] = (v(xdut.xbuffer_p.bias) + v(xdut.xbuffer_n.bias))/2
   let k = 4
-  foreach node xdut.tail xdut.xtail.d0 xdut.xtail.d1 xdut.xtail.d2 xdut.xtail.d3 xdut.xtail.e0 xdut.xtail.e1 xdut.xtail.e2 xdut.xtail.rd xdut.xtail.rep xdut.pbias
+  foreach node $tail_nodes
     let level[k] = v($node)
     let k = k + 1
   end
@@ -185,7 +187,7 @@ while run[0] < runs
     meas tran y avg v(xdut.xbuffer_n.bias) from=$&from_late to=$&final
     let late[3] = (x + y)/2
     let k = 4
-    foreach node xdut.tail xdut.xtail.d0 xdut.xtail.d1 xdut.xtail.d2 xdut.xtail.d3 xdut.xtail.e0 xdut.xtail.e1 xdut.xtail.e2 xdut.xtail.rd xdut.xtail.rep xdut.pbias
+    foreach node $tail_nodes
       meas tran x avg v($node) from=$&from_late to=$&final
       let late[k] = x
       let k = k + 1
