@@ -74,6 +74,8 @@ let bank_rest = vector(2)
 let plate_rest = vector(7)
 let kick_size = vector(2)
 let k = 0
+* The nominal kick, kept before alterparam rewrites kick_half for the second run
+let kick_nominal = kick_half
 * the tail's own nodes, levels 4 to 14 in the order of their .ic lines
 set tail_nodes = ( xdut.tail xdut.xtail.d0 xdut.xtail.d1 xdut.xtail.d2 xdut.xtail.d3 xdut.xtail.e0 xdut.xtail.e1 xdut.xtail.e2 xdut.xtail.rd xdut.xtail.rep xdut.pbias )
 
@@ -95,7 +97,7 @@ while run[0] < runs
 
   * DC LEVELS
   op
-  let kick_size[0] = kick_half
+  let kick_size[0] = kick_nominal
   let centre[0] = v(xdut.tp)
   let level[0] = v(iref)
   let level[1] = (v(xdut.xcore.gp1) + v(xdut.xcore.gp2))/2
