@@ -7,7 +7,7 @@ export TMPDIR := /tmp
 
 SEGMENTS := $(shell $(PYTHON) -c "print(','.join('t%d' % i for i in range(15)))")
 
-.PHONY: all decoder logic layout layout-png results step-check settle-check crossed test clean
+.PHONY: all decoder logic layout layout-png results step-check settle-check hop crossed test clean
 
 all: decoder results
 
@@ -75,6 +75,17 @@ step-check: decoder layout $(PACKAGES)
 # and the settling time after enable; writes doc/settle_check.csv.
 settle-check: decoder layout $(PACKAGES)
 	$(PYTHON) tools/settle_check.py
+
+# COARSE HOP
+# The hop from 63,110 to 64 at typical, one transient of about an hour's CPU through
+# signoff sim; writes doc/hop_typ.csv and doc/hop_typ.png. HOP_FINE is the fine code after
+# the hop, one coarse step (about 49 fine steps at mid band) below 110 by hand.
+# HOP_STEP_ERROR is the model's error on that step.
+HOP_FINE ?= 61
+HOP_STEP_ERROR ?= 0.05
+
+hop: decoder layout $(PACKAGES)
+	$(PYTHON) tools/hop.py --fine-after $(HOP_FINE) --step-error $(HOP_STEP_ERROR)
 
 # CROSSED CORNERS
 # Short benches at the supply, temperature and passive crossings beyond the locked

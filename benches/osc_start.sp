@@ -146,6 +146,12 @@ while run[0] < runs
     alterparam buffer_share = $&value
     let value = 0.82*kick_size[0]
     alterparam plate_share = $&value
+    * A code hop (osc_pins.sp) belongs to the run alone.
+    if pass[0] = 2
+      alterparam hop_armed = 1
+    else
+      alterparam hop_armed = 0
+    end
     reset
     let celsius = temperature[0]
     if celsius > -300
