@@ -7,7 +7,7 @@ export TMPDIR := /tmp
 
 SEGMENTS := $(shell $(PYTHON) -c "print(','.join('t%d' % i for i in range(15)))")
 
-.PHONY: all decoder logic layout layout-png results step-check settle-check crossed test clean
+.PHONY: all decoder model logic layout layout-png results step-check settle-check crossed test clean
 
 all: decoder results
 
@@ -36,6 +36,16 @@ build/fine_decoder.sp: build/fine_decoder.json tools/spice_netlist.py
 	  --port code=fine3,fine4,fine5,fine6 --port segment=$(SEGMENTS) > $@.tmp
 	mv $@.tmp $@
 
+# MODEL
+# The Verilog-A resonator, compiled for ngspice's OSDI interface; signoff/haltank.toml loads it.
+MODEL := build/haltank_model.osdi
+
+model: $(MODEL)
+
+$(MODEL): model/haltank_model.va
+	@mkdir -p build
+	openvaf $< -o $@
+
 # LOGIC
 # The testbench runs on the RTL and on the synthesised netlist of kit cells.
 # Icarus cannot read the kit models' specify blocks, so they are left out.
@@ -62,29 +72,29 @@ layout-png: layout
 
 # RESULTS AT TYPICAL
 # Start-up and code sweeps through signoff sim; writes doc/sweep_typ.csv and two plots.
-results: decoder layout $(PACKAGES)
+results: decoder layout model $(PACKAGES)
 	$(PYTHON) tools/sweep.py
 
 # TRANSIENT STEP
 # Every oscillator bench at typical with its maximum step halved; writes doc/step_check.csv.
-step-check: decoder layout $(PACKAGES)
+step-check: decoder layout model $(PACKAGES)
 	$(PYTHON) tools/step_check.py
 
 # FREQUENCY SETTLING
 # cover_off and track at each corner read in their window and again late in a longer run,
 # and the settling time after enable; writes doc/settle_check.csv.
-settle-check: decoder layout $(PACKAGES)
+settle-check: decoder layout model $(PACKAGES)
 	$(PYTHON) tools/settle_check.py
 
 # CROSSED CORNERS
 # Short benches at the supply, temperature and passive crossings beyond the locked
 # corners, outside CI; writes doc/crossed_corners.csv. CROSSING=a,b reruns those alone, and
 # tools/crossed_corners.py --table rewrites the table from the runs in build/crossed.
-crossed: decoder layout $(PACKAGES)
+crossed: decoder layout model $(PACKAGES)
 	$(PYTHON) tools/crossed_corners.py $(if $(CROSSING),--crossing $(CROSSING))
 
 # CHECKS
-test: decoder layout $(PACKAGES)
+test: decoder layout model $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 	@echo "signoff/pending:" && cat signoff/pending
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
