@@ -287,3 +287,17 @@ Drift
   en low does, which the architecture fixes, and start-up, track at typ and
   slow and the phase noise were not run on the final combination. The drift
   stays a missed stretch row.
+
+Model and its benches
+---------------------
+
+- In the two-run decks (track, drift) the second run started from the first
+  run's scaled kick, not from the nominal 35 mV half kick. benches/osc_start.sp
+  scales kick_half by alterparam after its second settling pass, and the
+  .csparam kick_half is read again on every reset, so the second run's first
+  pass began from the first run's final value. The two runs of the track
+  bench did not start alike. The nominal kick is now kept in a vector before
+  the first analysis and every run starts from it. The track step at typ
+  (`signoff sim signoff/haltank.toml track --corner typ`, extracted) moved
+  from 70.26 to 69.674 kHz (2.428357 and 2.419509 GHz), and the model
+  bench's two separate runs at 64,0 and 64,127 now read the same 69.674 kHz.

@@ -109,18 +109,18 @@ def read_scalars(path, names):
 
 # PARAMETER RUNS
 
-def probe_top_level():
-    """cells/haltank.sp with a 1 A test current across the tank and an ammeter in the tail."""
-    with open(os.path.join(ROOT, "cells", "haltank.sp")) as handle:
+def probe_top_level(path=os.path.join(ROOT, "cells", "haltank.sp")):
+    """The top level with a 1 A test current across the tank and an ammeter in the tail."""
+    with open(path) as handle:
         lines = handle.read().split("\n")
     if not lines[0].startswith(".subckt haltank "):
-        raise ModelError("cells/haltank.sp does not begin with the haltank subcircuit")
+        raise ModelError(f"{path} does not begin with the haltank subcircuit")
     body = 1
     while lines[body].startswith("+"):
         body += 1
     cores = [index for index, line in enumerate(lines) if line.split()[:1] == ["xcore"]]
     if len(cores) != 1 or lines[cores[0]].split()[3] != "tail":
-        raise ModelError("cells/haltank.sp has no single core instance on the tail node")
+        raise ModelError(f"{path} has no single core instance on the tail node")
     words = lines[cores[0]].split()
     words[3] = "tail_core"
     lines[cores[0]] = " ".join(words)
