@@ -151,10 +151,13 @@ and L3 concern the code search and the coarse hop, which are not built yet).
        runs alike, so the model's agreement row cannot catch it.
      - The circuit fault goes in cells/fine_bank.sp, the undrawn parent, and
        is caught by fine_span on the short span bench. The layout fault goes
-       in layout/fine_array.py and is caught by LVS. The model's fault will
-       be caught by a row of bank runs and the model alone.
-     - fine_bank_divider_swapped in signoff/haltank.toml and
-       b2_unit_on_bn in signoff/fine_array.toml.
+       in layout/fine_array.py and is caught by LVS. The model's fault wires
+       coarse bit 6's switch gate to bit 5's driver in cells/coarse_bank.sp,
+       and the model_sweep bench, bank runs and the model alone, catches it
+       on a row of the project's own: the smallest coarse step read
+       -217.2 MHz at typ against a bound above zero.
+     - fine_bank_divider_swapped and coarse_bit6_on_bit5_driver in
+       signoff/haltank.toml, b2_unit_on_bn in signoff/fine_array.toml.
    * - L5
      - serious
      - Drawn bank nodes at slow. Some 30 fF more per side on bp and bn, with

@@ -158,6 +158,49 @@ doc/step_check.csv is the step-halving record of every oscillator bench at typ o
 
 .ci/run on a clean clone, with nothing else running, took 21.4 minutes and 124 CPU-minutes (user time) in all, pytest and signoff/fine_array.toml included, within the budget of 150 CPU-minutes that a 2-core machine needs to stay inside CI's 120 minutes. From the run folders' file times (eight simulations sharing the cores), the 60 fine_dnl samples took 23.4 minutes, cover_on 18.6, the six start-up runs 17.3, cover_off 17.0, drift 16.5, track 16.3, pnoise 8.7, lo 8.5, span 5.2 and the planted fault's three span runs 4.3. One oscillator run now costs about 165 to 185 CPU-seconds in CI, against about 290 to 300 with the earlier start, because its two settling passes at 6 ps cost less than the 8.5 ns lead-in at 1.5 ps that they replace. The run before that change took 28.1 minutes and 177 CPU-minutes, and the one before KLU and the 3 ps start-up step 26.8 minutes and 187 CPU-minutes. `signoff run signoff/fine_array.toml` takes under a minute.
 
+## Model
+
+model/haltank_model.va is a Verilog-A resonator for OpenVAF, which `make model` compiles to build/haltank_model.osdi and signoff/haltank.toml loads into every simulation. It has the inductor's series branch, a linear tank capacitance and a saturating negative conductance across the tank:
+
+- v(tp, tn) drives L = 6 nH in series with R(T) = 9.05 ohm (1 + 3.9e-3 (T - 27 C)), the values of cells/inductor.sp;
+- i = d/dt((C_fixed + C_coarse + C_fine) v);
+- i = -I_max tanh(v / V_k).
+
+C_coarse and C_fine are instance parameters, set for each code, and every construct is continuous-time. The steady state follows omega squared = 1/(L C) - (R/L) squared, less a few hundred ppm that the limiting's harmonics take (the Groszkowski shift), which is nearly the same at every code.
+
+tools/model.py takes every parameter from runs at the bench's own corner, through signoff's header and netlist, and fits nothing to a transient:
+
+| parameter | run |
+|---|---|
+| C_coarse per code | benches/model_coarse.sp: .ac at 2.4 GHz of the coarse bank alone at each of its 128 codes, at its operating point |
+| C_fine per code | benches/model_fine.sp: the same for the fine bank with its decoder and extracted array |
+| C_fixed, net conductance | benches/model_fixed.sp: .ac of the whole top level at 64,64 with a test current across the tank, less the inductor's series branch and both banks at 64,64 |
+| I_max | the tail current at the same operating point, through a 0 V ammeter in the tail |
+| V_k | I_max over the net negative conductance |
+
+The top level of the C_fixed run is cells/haltank.sp with two lines added, the test current and the ammeter, which tools/model.py writes into the run folder, so that run always holds what the top level holds. The model itself is run as a transient, one run a code pair, and its frequency is read by tools/freq.py as the transistors' is. One settling run finds the model's amplitude, and every code then starts at that amplitude and is read over 5 to 15 ns at a 1 ps step.
+
+The model bench runs the transistors at 64,0 and 64,127 with the settled start of the oscillator benches, side by side, and the model at the same codes. Each line is one `signoff sim signoff/haltank.toml model --corner C` (extracted fine array, other blocks schematic):
+
+| corner | C_fixed | net conductance | I_max | V_k | model at 64,0 | transistors at 64,0 | model step | transistors' step | step error |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 459.86 fF | -3.835 mS | 0.801 mA | 0.209 V | 2.4439 GHz | 2.4284 GHz | 73.188 kHz | 69.674 kHz | 5.04 % |
+| slow | 482.71 fF | -4.030 mS | 0.758 mA | 0.188 V | 2.3747 GHz | 2.3712 GHz | 65.400 kHz | 63.078 kHz | 3.68 % |
+| fast | 437.64 fF | -3.514 mS | 0.831 mA | 0.236 V | 2.5172 GHz | 2.4978 GHz | 81.206 kHz | 77.419 kHz | 4.89 % |
+
+The model reads 0.15 to 0.78 % high in frequency and 3.7 to 5.0 % high in step, within the 10 % of model_step at every corner. Both errors come from taking the blocks at their operating point. At typ the transistors' two frequencies, through the same equation, imply 709.0 fF at 64,0 and a fine full scale of 5.144 fF, against the model's 699.3 fF and 5.298 fF. The running core carries the extra capacitance (see Temperature drift), and the fine bank's small-signal full scale is 3.0 % above its large-signal one. Each bench run takes about 1.8 minutes and 3 CPU-minutes, most of it the two transistor transients.
+
+The model_sweep bench runs the same parameter runs and the model alone over the whole coarse range at fine 64, the whole fine range at coarse 64, and codes 0,0 and 127,127, at typ. It takes about a minute. Four rows of the project's own judge the model with it, because the code search takes its constants from the model: all on at most 2.35 GHz, all off at least 2.55 GHz, the mean track step at most 90 kHz, and every coarse step above zero. From `signoff sim signoff/haltank.toml model_sweep --corner typ`:
+
+| figure | model at typ |
+|---|---|
+| all off, 0,0 | 2.7120 GHz |
+| all on, 127,127 | 2.2373 GHz |
+| mean track step at coarse 64 | 73.189 kHz |
+| smallest and largest coarse step at fine 64 | 2.784 and 4.846 MHz |
+
+The model's fine steps at coarse 64 run from 67.6 to 79.3 kHz and its rollovers from 0.933 to 1.074 LSB, as the bank's own .ac gives them. The run also checks the planted fault tests/faults/coarse_bit6_on_bit5_driver.patch, which wires coarse bit 6's switch gate to bit 5's driver. Bit 6 then switches with bit 5, the step from 63 to 64 reverses, and model_coarse_step must miss (it read -217.2 MHz at typ on a patched copy). model_step cannot see such a slip, because the model's bank runs and its transistor runs read the same netlist.
+
 ## Drawn fine array
 
 layout/fine_array.py draws the fine array in KLayout from the kit's `nmos` PCell (w = 0.2 um, l = 0.2 um, ng = 1), one instance for every unit, and from the kit's sg13g2_inv_1 for the 18 group drivers. `make layout` writes build/gds/fine_array.gds. doc/fine_array.png is generated by `make layout-png` from the same script.
