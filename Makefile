@@ -7,7 +7,7 @@ export TMPDIR := /tmp
 
 SEGMENTS := $(shell $(PYTHON) -c "print(','.join('t%d' % i for i in range(15)))")
 
-.PHONY: all decoder logic layout layout-png results step-check settle-check hop crossed test clean
+.PHONY: all decoder model logic layout layout-png results step-check settle-check hop crossed test clean
 
 all: decoder results
 
@@ -36,6 +36,16 @@ build/fine_decoder.sp: build/fine_decoder.json tools/spice_netlist.py
 	  --port code=fine3,fine4,fine5,fine6 --port segment=$(SEGMENTS) > $@.tmp
 	mv $@.tmp $@
 
+# MODEL
+# The Verilog-A resonator, compiled for ngspice's OSDI interface; signoff/haltank.toml loads it.
+MODEL := build/haltank_model.osdi
+
+model: $(MODEL)
+
+$(MODEL): model/haltank_model.va
+	@mkdir -p build
+	openvaf $< -o $@
+
 # LOGIC
 # The testbench runs on the RTL and on the synthesised netlist of kit cells.
 # Icarus cannot read the kit models' specify blocks, so they are left out.
@@ -62,40 +72,40 @@ layout-png: layout
 
 # RESULTS AT TYPICAL
 # Start-up and code sweeps through signoff sim; writes doc/sweep_typ.csv and two plots.
-results: decoder layout $(PACKAGES)
+results: decoder layout model $(PACKAGES)
 	$(PYTHON) tools/sweep.py
 
 # TRANSIENT STEP
 # Every oscillator bench at typical with its maximum step halved; writes doc/step_check.csv.
-step-check: decoder layout $(PACKAGES)
+step-check: decoder layout model $(PACKAGES)
 	$(PYTHON) tools/step_check.py
 
 # FREQUENCY SETTLING
 # cover_off and track at each corner read in their window and again late in a longer run,
 # and the settling time after enable; writes doc/settle_check.csv.
-settle-check: decoder layout $(PACKAGES)
+settle-check: decoder layout model $(PACKAGES)
 	$(PYTHON) tools/settle_check.py
 
 # COARSE HOP
-# The hop from 63,110 to 64 at typical, one transient of about an hour's CPU through
-# signoff sim; writes doc/hop_typ.csv and doc/hop_typ.png. HOP_FINE is the fine code after
-# the hop, one coarse step (about 49 fine steps at mid band) below 110 by hand.
-# HOP_STEP_ERROR is the model's error on that step.
-HOP_FINE ?= 61
-HOP_STEP_ERROR ?= 0.05
+# The hop from 63,110 to coarse 64 at typical, one long transient through signoff sim; writes
+# doc/hop_typ.csv and doc/hop_typ.png. The fine code after the hop is the model's landing
+# code from model_sweep's parameters at typical, unless HOP_FINE names one. HOP_STEP_ERROR
+# is the model bench's step error at typical, which widens the landing's limit.
+HOP_FINE ?=
+HOP_STEP_ERROR ?= 0.0504
 
-hop: decoder layout $(PACKAGES)
-	$(PYTHON) tools/hop.py --fine-after $(HOP_FINE) --step-error $(HOP_STEP_ERROR)
+hop: decoder layout model $(PACKAGES)
+	$(PYTHON) tools/hop.py $(if $(HOP_FINE),--fine-after $(HOP_FINE)) --step-error $(HOP_STEP_ERROR)
 
 # CROSSED CORNERS
 # Short benches at the supply, temperature and passive crossings beyond the locked
 # corners, outside CI; writes doc/crossed_corners.csv. CROSSING=a,b reruns those alone, and
 # tools/crossed_corners.py --table rewrites the table from the runs in build/crossed.
-crossed: decoder layout $(PACKAGES)
+crossed: decoder layout model $(PACKAGES)
 	$(PYTHON) tools/crossed_corners.py $(if $(CROSSING),--crossing $(CROSSING))
 
 # CHECKS
-test: decoder layout $(PACKAGES)
+test: decoder layout model $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 	@echo "signoff/pending:" && cat signoff/pending
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

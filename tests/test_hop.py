@@ -6,7 +6,7 @@ import pytest
 from freq import WaveformError, read_wrdata
 from hop import (analyse, cycle_frequency, cycle_means, edge_time, excursion, final_frequency,
                  half_periods, hop_time, landing_limit, landing_steps, level_settle_time,
-                 neighbour_spread, pin_code)
+                 model_landing, neighbour_spread, pin_code)
 
 FREQ = 2.42e9
 STEP = 70.3e3
@@ -197,3 +197,32 @@ def test_analyse_needs_every_column(tmp_path):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
     with pytest.raises(WaveformError, match="plate_n3"):
         analyse(read_wrdata(path))
+
+
+# LANDING CODE FROM THE MODEL
+
+def linear_banks(ratio=49):
+    """Model parameters whose coarse step is exactly ratio fine steps."""
+    fine_unit = 0.04e-15
+    return {"temperature": 27.0, "c_fixed": 460e-15,
+            "c_coarse": [50e-15 + code * ratio * fine_unit for code in range(128)],
+            "c_fine": [30e-15 + code * fine_unit for code in range(128)]}
+
+
+def test_model_landing_one_coarse_step_down():
+    fine_after, step, miss = model_landing(linear_banks(49))
+    assert fine_after == 110 - 49
+    assert 60e3 < step < 90e3
+    assert abs(miss) < 0.05
+
+
+def test_model_landing_of_a_given_code():
+    fine_after, step, miss = model_landing(linear_banks(49), 64)
+    assert fine_after == 64
+    # three codes too high in capacitance, so three steps low in frequency
+    assert miss == pytest.approx(-3.0, abs=0.05)
+
+
+def test_model_landing_needs_the_banks():
+    with pytest.raises(KeyError):
+        model_landing({"temperature": 27.0})

@@ -1,5 +1,6 @@
 import argparse
 import csv
+import json
 import os
 import sys
 
@@ -7,10 +8,16 @@ import numpy as np
 
 from freq import (WaveformError, frequency, frequency_settle_time, read_wrdata,
                   rising_crossings)
+from model import FINE_CODES, landing_fine, model_frequency
 from signoff_runs import CONFIG, run_folder, simulate
 
+# codes of benches/hop.sp
+COARSE_FROM = 63
+FINE_FROM = 110
+COARSE_TO = 64
+
 FINE_STEP = 70.3e3          # Hz, the track bench's mean step at typ
-STEP_ERROR = 0.05           # the model's step error, until its bench gives one
+STEP_ERROR = 0.05
 LANDING_STEPS = 2           # fine steps allowed besides the model's error
 HALF_PERIOD_LIMIT = 0.10
 SETTLE_TOLERANCE = 40e-6
@@ -275,6 +282,10 @@ def table_rows(result):
         ["f_before_1ns_ghz", f"{result['bench_window'] / 1e9:.6f}", "GHz", "from 1 ns to the hop", ""],
         ["f_after_ghz", f"{result['after'] / 1e9:.6f}", "GHz", f"last {FINAL_CYCLES} cycles", ""],
         ["fine_codes_moved", result["codes_moved"], "", "", ""],
+        ["landing_source", "model" if result.get("model_fine", False) else "given", "",
+         "model: nearest model frequency at coarse 64", ""],
+        ["model_miss_fine_steps", f"{result.get('model_miss', float('nan')):+.2f}", "steps",
+         "the model's own frequency change across the hop", ""],
         ["landing_fine_steps", f"{result['landing']:+.2f}",
          f"steps of {result['fine_step'] / 1e3:.1f} kHz",
          f"within {result['limit']:.2f} ({LANDING_STEPS} + {result['step_error']:g} x {abs(result['codes_moved'])})",
@@ -347,35 +358,60 @@ def plot(path, result, title):
     figure.savefig(path, dpi=100)
 
 
+def model_landing(parameters, fine_after=None):
+    """The model's landing code, or the given one, with the model's step there and its own miss."""
+    if fine_after is None:
+        fine_after = landing_fine(parameters, COARSE_FROM, FINE_FROM, COARSE_TO)
+    if not 1 <= fine_after <= FINE_CODES - 1:
+        raise WaveformError(f"fine {fine_after} leaves no step on either side")
+    step = 0.5 * (model_frequency(parameters, COARSE_TO, fine_after - 1)
+                  - model_frequency(parameters, COARSE_TO, fine_after + 1))
+    miss = (model_frequency(parameters, COARSE_TO, fine_after)
+            - model_frequency(parameters, COARSE_FROM, FINE_FROM)) / step
+    return fine_after, step, miss
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--fine-after", type=int, required=True)
-    parser.add_argument("--fine-step", type=float, default=FINE_STEP, help="Hz")
+    parser.add_argument("--fine-after", type=int, help="fine code after the hop; the model's by default")
     parser.add_argument("--step-error", type=float, default=STEP_ERROR)
-    parser.add_argument("--table", action="store_true", help="read the existing run, simulate nothing")
+    parser.add_argument("--table", action="store_true", help="read the existing runs, simulate nothing")
+    parser.add_argument("--out", default="doc/hop_typ", help="table and plot, without .csv and .png")
     args = parser.parse_args()
 
-    where = f"fine_after={args.fine_after}"
+    # landing code and fine step from the model
+    if not args.table:
+        simulate("model_sweep")
+    try:
+        with open(os.path.join(run_folder("model_sweep"), "parameters.json")) as handle:
+            parameters = json.load(handle)
+        fine_after, fine_step, model_miss = model_landing(parameters, args.fine_after)
+    except (OSError, ValueError, KeyError, WaveformError) as error:
+        sys.exit(f"hop: model parameters: {error}")
+
+    where = f"fine_after={fine_after}"
     if not args.table:
         simulate("hop", where)
-    folder = run_folder("hop", f"fine_after={float(args.fine_after)}")
+    folder = run_folder("hop", f"fine_after={float(fine_after)}")
     try:
         wave = read_wrdata(os.path.join(folder, "hop.txt"))
-        result = analyse(wave, args.fine_step, args.step_error)
+        result = analyse(wave, fine_step, args.step_error)
         result["analysis_s"] = analysis_seconds(os.path.join(folder, "run.log"))
     except (OSError, WaveformError) as error:
         sys.exit(f"hop: {error}")
-    if result["codes"]["fine_after"] != args.fine_after:
-        sys.exit(f"hop: the run lands on fine {result['codes']['fine_after']}, not {args.fine_after}")
-
     codes = result["codes"]
-    hop_text = (f"{codes['coarse_before']},{codes['fine_before']} to {codes['coarse_after']},"
-                f"{codes['fine_after']} at {result['hop'] * 1e9:.1f} ns")
+    expected = {"coarse_before": COARSE_FROM, "fine_before": FINE_FROM, "coarse_after": COARSE_TO,
+                "fine_after": fine_after}
+    if codes != expected:
+        sys.exit(f"hop: the run's pins read {codes}, not {expected}")
+    result["model_fine"] = args.fine_after is None
+    result["model_miss"] = model_miss
+
+    hop_text = (f"{COARSE_FROM},{FINE_FROM} to {COARSE_TO},{fine_after} at {result['hop'] * 1e9:.1f} ns")
     source = (f"signoff sim {CONFIG} hop --corner typ --at {where}; typ corner, "
               f"extracted fine array; hop {hop_text}, run to {result['run_end'] * 1e9:.0f} ns at 1.5 ps")
-    write_table("doc/hop_typ.csv", result, source)
-    plot("doc/hop_typ.png", result,
-         f"coarse hop {hop_text}, typ corner, extracted fine array (make hop)")
+    write_table(args.out + ".csv", result, source)
+    plot(args.out + ".png", result, f"coarse hop {hop_text}, typ corner, extracted fine array (make hop)")
     for row in table_rows(result):
         print(f"{row[0]}: {row[1]} {row[2]} {row[4]}".rstrip())
 
