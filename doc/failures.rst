@@ -301,3 +301,16 @@ Model and its benches
   (`signoff sim signoff/haltank.toml track --corner typ`, extracted) moved
   from 70.26 to 69.674 kHz (2.428357 and 2.419509 GHz), and the model
   bench's two separate runs at 64,0 and 64,127 now read the same 69.674 kHz.
+
+- The model's landing code for the coarse hop from 63,110 to 64 is fine 60,
+  and the transistor run of the hop (`make hop`, typ, extracted array) settled
+  11.2 fine steps (340 ppm) above its frequency before the hop, against a
+  limit of 4.5 steps. The oscillator alone at each code pair, read over 15 to
+  25 ns, gave the same difference (+11.5 steps at 64,60) and landed within
+  0.15 steps at 64,72, so the hop's dynamics are not the cause. The model
+  takes both banks from .ac runs at the operating point, where one coarse step
+  at 63 to 64 equals 50 fine codes. In the running oscillator it equals about
+  38, which is 24 % less, against the model's fine step error of 5 %. The
+  cause inside the coarse bank (the off units' large-signal capacitance is the
+  first suspect) has not been traced. Not fixed yet: the landing is recorded
+  as a miss, and the fine-only search after the hop must cover twelve codes.

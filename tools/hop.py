@@ -16,8 +16,8 @@ COARSE_FROM = 63
 FINE_FROM = 110
 COARSE_TO = 64
 
-FINE_STEP = 70.3e3          # Hz, the track bench's mean step at typ
-STEP_ERROR = 0.05
+FINE_STEP = 69.674e3        # Hz, the track bench's mean step at typ
+STEP_ERROR = 0.0504         # the model bench's step error at typ
 LANDING_STEPS = 2           # fine steps allowed besides the model's error
 HALF_PERIOD_LIMIT = 0.10
 SETTLE_TOLERANCE = 40e-6
@@ -330,27 +330,34 @@ def plot(path, result, title):
     import matplotlib.pyplot as plt
 
     hop = result["hop"]
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(8, 5), sharex=True,
-                                          gridspec_kw={"height_ratios": [3, 2]})
-    steps = (result["frequencies"] - result["before"]) / result["fine_step"]
-    upper.plot((result["centres"] - hop) * 1e9, steps, linewidth=0.8,
-               label=f"{EXCURSION_CYCLES}-cycle mean")
-    upper.axhline(result["landing"], color="C1", linestyle="--", linewidth=0.8,
-                  label=f"settled after, {result['landing']:+.2f} steps")
+    figure, (whole, near, plates) = plt.subplots(3, 1, figsize=(8, 6.5), sharex=True,
+                                                 gridspec_kw={"height_ratios": [2, 3, 2]})
+    since = (result["centres"] - hop) * 1e9
+    change = result["frequencies"] / result["before"] - 1
+    steps = change * result["before"] / result["fine_step"]
+    whole.plot(since, change * 100, linewidth=0.8)
+    whole.set_ylabel("f / f_before - 1 (%)")
+
+    landing = result["landing"]
     band = SETTLE_TOLERANCE * result["after"] / result["fine_step"]
-    upper.axhspan(result["landing"] - band, result["landing"] + band, color="C1", alpha=0.15,
-                  label="40 ppm")
-    upper.axhline(0, color="grey", linewidth=0.6)
-    upper.set_ylabel(f"f - f_before (fine steps)")
-    upper.set_yscale("symlog", linthresh=10)
-    upper.legend(fontsize=7, loc="upper right")
+    near.plot(since, steps, linewidth=0.8, label=f"{EXCURSION_CYCLES}-cycle mean")
+    near.axhline(landing, color="C1", linestyle="--", linewidth=0.8,
+                 label=f"settled after the hop, {landing:+.2f} steps")
+    near.axhspan(landing - band, landing + band, color="C1", alpha=0.15, label="40 ppm")
+    near.axhspan(-result["limit"], result["limit"], color="C2", alpha=0.1,
+                 label=f"landing limit, {result['limit']:.2f} steps")
+    near.axhline(0, color="grey", linewidth=0.6)
+    near.set_ylim(min(-result["limit"], landing) - 3, max(result["limit"], landing) + 5)
+    near.set_ylabel(f"f - f_before\n(steps of {result['fine_step'] / 1e3:.1f} kHz)")
+    near.legend(fontsize=7, loc="lower right")
+
     for bit in OFF_PLATES:
-        lower.plot((result["plate_starts"] - hop) * 1e9, result["plate_levels"][bit], linewidth=0.8,
-                   label=f"bit {bit}")
-    lower.set_ylabel("off plate mean (V)")
-    lower.set_xlabel("time from the hop (ns)")
-    lower.legend(fontsize=7, ncol=6, loc="lower right")
-    for axes in (upper, lower):
+        plates.plot((result["plate_starts"] - hop) * 1e9, result["plate_levels"][bit], linewidth=0.8,
+                    label=f"bit {bit}")
+    plates.set_ylabel("off plate, cycle mean (V)")
+    plates.set_xlabel("time from the hop (ns)")
+    plates.legend(fontsize=7, ncol=6, loc="lower right")
+    for axes in (whole, near, plates):
         axes.grid(alpha=0.3)
         axes.axvline(0, color="grey", linestyle=":", linewidth=0.8)
     figure.suptitle(title, fontsize=9)
@@ -376,6 +383,7 @@ def main():
     parser.add_argument("--fine-after", type=int, help="fine code after the hop; the model's by default")
     parser.add_argument("--step-error", type=float, default=STEP_ERROR)
     parser.add_argument("--table", action="store_true", help="read the existing runs, simulate nothing")
+    parser.add_argument("--run", help="read this hop run folder instead of signoff's")
     parser.add_argument("--out", default="doc/hop_typ", help="table and plot, without .csv and .png")
     args = parser.parse_args()
 
@@ -392,7 +400,7 @@ def main():
     where = f"fine_after={fine_after}"
     if not args.table:
         simulate("hop", where)
-    folder = run_folder("hop", f"fine_after={float(fine_after)}")
+    folder = args.run or run_folder("hop", f"fine_after={float(fine_after)}")
     try:
         wave = read_wrdata(os.path.join(folder, "hop.txt"))
         result = analyse(wave, fine_step, args.step_error)

@@ -134,6 +134,31 @@ The drift is the core's, and it is a large-signal effect. At the operating point
 
 ![start-up at typ](doc/startup_typ.png)
 
+### Coarse hop at typical
+
+Firmware moves coarse by one and then searches the fine code alone, and the hop from 63 to 64 flips all seven coarse bits. benches/hop.sp starts the oscillator settled at 63,110 and at 6 ns changes the codes to 64 and the model's landing code, fine 60, the fine code at coarse 64 whose model frequency is nearest that of 63,110 (`landing_fine` in tools/model.py, from model_sweep's parameters at typ). Every code pin steps with a 50 ps edge through its 1 kohm, as the code sources of benches/osc_pins.sp now allow. The run goes on to 66 ns at the 1.5 ps step and records the tank voltage, the code pins and both plates of bits 0 to 5. The codes and the hop time are read back from the pins.
+
+The code sources keep their DC level unless a deck sets hop_at, and benches/osc_start.sp keeps the hop out of its settling passes. cover_off at typ, 0 C wrote the same osc0.txt, byte for byte, before and after this change (2.653666 GHz). A hop at 2 ns, inside the 4 ns settling passes, left the passes' readings and the run's crossings before 2 ns exactly as with the hop at 6 ns.
+
+`make hop` runs model_sweep and then the hop through `signoff sim`, and tools/hop.py writes doc/hop_typ.csv and doc/hop_typ.png. It reads the frequency before the hop over the whole cycles of the last 3 ns before it, because the first cycles of the run still carry the start's own mode (1 to 6 ns reads 43 ppm higher). The frequency after is the mean over the last 40 cycles. A fine step is the model's own at the landing code, 73.4 kHz, and the landing must lie within 2 fine steps plus the model bench's step error at typ (5.04 %) times the 50 codes moved. From `signoff sim signoff/haltank.toml hop --corner typ --at fine_after=60` (extracted fine array, other blocks schematic):
+
+| figure | value | limit |
+|---|---|---|
+| frequency before, 3 to 6 ns | 2.423053 GHz | |
+| frequency after, last 40 cycles | 2.423878 GHz | |
+| landing | +11.23 fine steps (+340 ppm) | within 4.52 steps, missed |
+| largest excursion, 4-cycle mean | +4.81 % at 0.75 ns after the hop (+7.15 % over one cycle) | |
+| from the hop until f holds within 40 ppm | 8.9 ns | |
+| largest half-period change between neighbours | 2.51 %, over 315 half-cycles | at most 10 % |
+| off plates of bits 0 to 5 within 10 mV of 0.757 V | 31.2 to 31.6 ns after the hop | |
+| highest off plate after the hop | 1.062 V | at most 1.5 V |
+
+The LO keeps running through the hop, with no missing or runt half-cycle. The seven coarse pins cross mid-level within 0.1 ps of each other and the fine pins within 11 ps, yet the frequency rises by up to 7 % over the next three cycles and comes back within 1 % after about 3 ns. The excursion therefore comes from inside the coarse bank and has not been traced further. The run took 7.6 minutes on one thread, 432 s of it the measured transient.
+
+The landing misses, and the miss is the model's. The oscillator alone at each code pair (the sweep bench, `--at read_from=15n --at run_stop=25n`) puts 64,60 at +11.49 fine steps above 63,110 and 64,61 at +10.54, against +11.23 and +10.30 in the hop runs, and 64,72 at +0.15 steps. The transistors therefore land at fine 72, twelve codes above the model's 60. The model takes the banks from .ac runs at the operating point, where its coarse step from 63 to 64 equals 50 fine codes. In the running oscillator it equals only about 38. The fine-only search after the hop has to cover that difference. The hand estimate, fine 61, gave the same excursion and settling and landed +10.30 steps high.
+
+![coarse hop at typ](doc/hop_typ.png)
+
 ### Simulation settings
 
 Every oscillator bench starts at the oscillator's steady state, as benches/osc_start.sp sets it up, and reads its frequency from interpolated zero crossings of v(xdut.tp) - v(xdut.tn) over 1 to 6 ns of a run at a 1.5 ps maximum step (tools/freq.py). Before that run come two settling passes at a 6 ps step. The first, 4 ns from the operating point with en high, gives the running levels: the tank's common mode and amplitude, the tail mirror's gate line, the buffers' self-bias and the tail's own nodes. The second, 4 ns from those levels, measures how far each slow node jumps over its first two cycles, and the run's start takes that jump out. Each slow node is started where it settles: the PMOS gates at pbias, the bank nodes at their DC level, an off coarse plate at rest plus 0.67 of the tank's single-ended amplitude, and the gate line and the buffers at the second pass's last four cycles. The run's differential kick, 70 mV scaled by the second pass's swing over its last four cycles against its first two, holds about the tank's final energy in the inductor. It is centred on the running common mode less the common mode's own jump in the second pass, and each AC-coupled node starts at its share of the kick. The start-up bench starts from the operating point with en low and a 1 mV offset, raises en at 1 ns with a 50 ps edge and runs 18 ns at a 3 ps maximum step, because the swing's envelope and not its phase sets the start-up time. Every simulation uses ngspice's KLU solver. On cover_off at typ, 0 C, run directly in ngspice with four runs side by side, it took 208 CPU-seconds against the default sparse solver's 405, with the same frequency to 0.001 ppm. In .ci/run, with eight runs sharing the cores, the oscillator runs gained less (see below). The noise runs of pnoise switch back to the sparse solver, because ngspice has no noise analysis on KLU.
@@ -245,7 +270,7 @@ The project needs the sign-off command `signoff`, which is installed on the buil
 
 signoff/haltank.toml is of kind models and includes signoff/haltank.limits.toml, a copy of the locked limits that is never edited here. Its leaf cells are listed in [library], and the parents (fine_bank, haltank) are included by the decks. fine_array has its layout key there, so every bench simulates the extracted array. signoff/fine_array.toml, of kind analog, judges the drawn array alone.
 
-Still open, as signoff/pending lists: the Verilog-A model and its agreement row, the counter-based code search with its testbench and OpenROAD flow, the recorded coarse hop, the datasheet, the planted faults of the model and the logic and the frequency settling.
+Still open, as signoff/pending lists: the Verilog-A model and its agreement row, the counter-based code search with its testbench and OpenROAD flow, the coarse hop's landing and the fine-only search after it, the datasheet, the planted faults of the model and the logic and the frequency settling.
 
 ## Building
 
@@ -256,6 +281,7 @@ Still open, as signoff/pending lists: the Verilog-A model and its agreement row,
 | `make logic` | the Icarus testbench tb/fine_decoder_tb.sv on the RTL and on the synthesised netlist |
 | `make results` | code sweeps and start-up at typ |
 | `make step-check` | step-halving record of every oscillator bench |
+| `make hop` | the coarse hop from 63 to 64 on transistors at typ, with the model's landing code (HOP_FINE names another); writes doc/hop_typ.csv and doc/hop_typ.png |
 | `make settle-check` | window against late readings of cover_off and track, and the frequency settling time after enable, at each corner; writes doc/settle_check.csv |
 | `make crossed` | short benches at the crossed corners, outside CI; writes doc/crossed_corners.csv |
 | `make layout` | draws the fine array to build/gds/fine_array.gds with $PYTHON_EXE, a Python with the klayout module |
@@ -269,4 +295,4 @@ The tools are the ones on the build machine: ngspice with the kit's OSDI models,
 - doc/design_review.rst: the design review of the architecture, with each case, its fix and the run that covers it.
 - doc/failures.rst: design failures met so far, with cause and fix.
 - doc/crossed_corners.rst: the short benches at the crossed corners.
-- doc/settle_check.csv, doc/step_check.csv, doc/sweep_typ.csv: records written by their make targets.
+- doc/settle_check.csv, doc/step_check.csv, doc/sweep_typ.csv, doc/hop_typ.csv: records written by their make targets.
