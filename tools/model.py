@@ -130,6 +130,8 @@ def probe_top_level(path=os.path.join(ROOT, "cells", "haltank.sp")):
 
 def parameters(folder):
     """Every model parameter at the corner: the banks per code and the tank less its banks."""
+    if "SIGNOFF_TEMP" not in os.environ:
+        raise ModelError("SIGNOFF_TEMP is not set")
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "haltank_probe.sp"), "w") as handle:
         handle.write(probe_top_level())
@@ -154,7 +156,7 @@ def parameters(folder):
     if conductance >= 0:
         raise ModelError(f"no net negative conductance at the operating point ({conductance:g} S)")
     result = {
-        "temperature": float(os.environ.get("SIGNOFF_TEMP", "27")),
+        "temperature": float(os.environ["SIGNOFF_TEMP"]),
         "common_v": fixed["common"],
         "c_fixed": fixed["capacitance"] - coarse[MID] - fine[MID],
         "c_coarse": coarse,
@@ -172,17 +174,16 @@ def parameters(folder):
 
 def model_frequencies(parameters, pairs, folder):
     """Frequency of the model at each (coarse, fine), from its own transients."""
-    temperature = parameters["temperature"]
     values = [("c_fixed", parameters["c_fixed"]), ("i_max", parameters["i_max"]),
               ("v_k", parameters["v_k"])]
     lines = [".include benches/model_tank.sp", ".control", "set num_threads=1", "set wr_singlescale",
-             "set wr_vecnames", f"option temp={temperature}"]
+             "set wr_vecnames"]
     lines += [f"alterparam {name}={value:.9e}" for name, value in values]
 
     def one_run(coarse, fine, stop, start, name):
         return [f"alterparam c_coarse={parameters['c_coarse'][coarse]:.9e}",
                 f"alterparam c_fine={parameters['c_fine'][fine]:.9e}",
-                "reset", f"option temp={temperature}",
+                "reset",
                 f"tran {MODEL_STEP:g} {stop:g} {start:g} {MODEL_STEP:g} uic",
                 "let vd = v(tp) - v(tn)", f"wrdata {name} vd", "destroy"]
 
