@@ -7,9 +7,9 @@ export TMPDIR := /tmp
 
 SEGMENTS := $(shell $(PYTHON) -c "print(','.join('t%d' % i for i in range(15)))")
 
-.PHONY: all decoder model logic layout layout-png results step-check settle-check crossed test clean
+.PHONY: all decoder model logic layout layout-png results datasheet step-check settle-check crossed test clean
 
-all: decoder results
+all: decoder layout model datasheet
 
 # PYTHON PACKAGES
 # One pinned list, also installed by .ci/run.
@@ -74,6 +74,13 @@ layout-png: layout
 # Start-up and code sweeps through signoff sim; writes doc/sweep_typ.csv and two plots.
 results: decoder layout model $(PACKAGES)
 	$(PYTHON) tools/sweep.py
+
+# MODEL DATASHEET AT TYPICAL
+# The model's code sweeps and its fine steps over 20 mismatch samples, through signoff sim.
+# It writes doc/model_sweep_typ.csv, doc/model_dnl_typ.csv and two plots, and takes the
+# transistor points from doc/sweep_typ.csv without rerunning them.
+datasheet: decoder layout model $(PACKAGES)
+	$(PYTHON) tools/datasheet.py
 
 # TRANSIENT STEP
 # Every oscillator bench at typical with its maximum step halved; writes doc/step_check.csv.

@@ -7,6 +7,7 @@ import pytest
 from freq import (WaveformError, frequency, frequency_settle_time, leeson_dbc, mean_step,
                   read_wrdata, resonance, running_capacitance, settle_time, steps_in_lsb,
                   worst_steps)
+from freq import rollover_steps
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -157,6 +158,34 @@ def test_sweep_with_nan_fails():
     frequencies[4] = float("nan")
     with pytest.raises(WaveformError):
         worst_steps(frequencies)
+
+
+def fine_codes(changes):
+    """128 codes with even steps except those in changes, by step index (code i to i + 1)."""
+    frequencies = [START]
+    for index in range(127):
+        frequencies.append(frequencies[-1] - changes.get(index, 1.0) * STEP)
+    return frequencies
+
+
+def test_rollovers_are_the_segment_boundaries():
+    # the step from 15 to 16 is a rollover, the one from 16 to 17 is not
+    lsb = rollover_steps(fine_codes({15: 2.0, 16: 0.0}))
+    assert len(lsb) == 15
+    assert lsb[1] == pytest.approx(2.0)
+    assert np.delete(lsb, 1) == pytest.approx(np.ones(14))
+
+
+@pytest.mark.parametrize("low, high", [(7, 119), (119, 7)])
+def test_rollover_order_is_kept(low, high):
+    lsb = rollover_steps(fine_codes({low: 0.75, high: 1.25}))
+    assert lsb[low // 8] == pytest.approx(0.75)
+    assert lsb[high // 8] == pytest.approx(1.25)
+
+
+def test_rollovers_of_a_partial_sweep_fail():
+    with pytest.raises(WaveformError, match="whole segments"):
+        rollover_steps(fine_codes({})[:100])
 
 
 # WRDATA FILES

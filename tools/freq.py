@@ -188,6 +188,13 @@ def worst_steps(frequencies):
     return float(lsb.min()), float(lsb.max())
 
 
+def rollover_steps(frequencies, segment=8):
+    """Steps in mean LSB where the binary part rolls over into the next segment (7 to 8, 15 to 16, ...)."""
+    if len(frequencies) < 2 * segment or len(frequencies) % segment:
+        raise WaveformError(f"{len(frequencies)} codes do not make whole segments of {segment}")
+    return steps_in_lsb(frequencies)[segment - 1::segment]
+
+
 # LEESON ESTIMATE
 
 BOLTZMANN = 1.380649e-23

@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 from freq import WaveformError, frequency, mean_step, read_wrdata
+from freq import rollover_steps, steps_in_lsb, worst_steps
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CODES = 128
@@ -294,7 +295,57 @@ def sweep():
     print(f"coarse_step_max_mhz = {coarse_steps.max() / 1e6:.4f}")
 
 
-BENCHES = {"agreement": agreement, "sweep": sweep}
+def datasheet():
+    """The nominal run: the coarse range at fine 64 and the fine range at coarse 0, 64 and 127.
+    A mismatch sample: the fine range at coarse 64 alone."""
+    folder = signoff_files()[2]
+    nominal = not os.environ.get("SIGNOFF_SEED")
+    found = parameters(folder)
+    sweeps = [("fine", MID)]
+    if nominal:
+        sweeps = [("coarse", MID)] + [("fine", coarse) for coarse in (0, MID, CODES - 1)]
+    pairs = [(code, held) if name == "coarse" else (held, code) for name, held in sweeps for code in range(CODES)]
+    frequencies, amplitude = model_frequencies(found, pairs, folder)
+    table = {sweep: np.array(frequencies[index * CODES:(index + 1) * CODES]) for index, sweep in enumerate(sweeps)}
+
+    # RUN TABLE
+    # step_lsb is the step from the code before, in the sweep's mean LSB
+    with open(os.path.join(folder, "datasheet.csv"), "w") as handle:
+        handle.write("sweep,coarse,fine,f_ghz,step_lsb\n")
+        for (name, held), values in table.items():
+            steps = [""] * CODES
+            if name == "fine":
+                steps[1:] = [f"{step:.5f}" for step in steps_in_lsb(values)]
+            for code, value in enumerate(values):
+                coarse, fine = (code, held) if name == "coarse" else (held, code)
+                handle.write(f"{name},{coarse},{fine},{value / 1e9:.9f},{steps[code]}\n")
+
+    # FIGURES
+    print_parameters(found)
+    print(f"model_amplitude_v = {amplitude:.4f}")
+    if nominal:
+        coarse = table["coarse", MID]
+        coarse_steps = coarse[:-1] - coarse[1:]
+        print(f"coarse_0_ghz = {coarse[0] / 1e9:.6f}")
+        print(f"coarse_127_ghz = {coarse[-1] / 1e9:.6f}")
+        print(f"coarse_step_min_mhz = {coarse_steps.min() / 1e6:.4f}")
+        print(f"coarse_step_max_mhz = {coarse_steps.max() / 1e6:.4f}")
+        for held in (0, CODES - 1):
+            values = table["fine", held]
+            print(f"track_step_coarse{held}_khz = {mean_step(values[0], values[-1], FINE_CODES) / 1e3:.3f}")
+    fine = table["fine", MID]
+    low, high = worst_steps(fine)
+    rollovers = rollover_steps(fine)
+    print(f"fine_0_ghz = {fine[0] / 1e9:.6f}")
+    print(f"fine_127_ghz = {fine[-1] / 1e9:.6f}")
+    print(f"track_step_khz = {mean_step(fine[0], fine[-1], FINE_CODES) / 1e3:.3f}")
+    print(f"step_min_lsb = {low:.4f}")
+    print(f"step_max_lsb = {high:.4f}")
+    print(f"rollover_min_lsb = {rollovers.min():.4f}")
+    print(f"rollover_max_lsb = {rollovers.max():.4f}")
+
+
+BENCHES = {"agreement": agreement, "sweep": sweep, "datasheet": datasheet}
 
 
 def main():

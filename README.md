@@ -134,6 +134,28 @@ The drift is the core's, and it is a large-signal effect. At the operating point
 
 ![start-up at typ](doc/startup_typ.png)
 
+### Model datasheet at typical
+
+`make datasheet` runs the Verilog-A resonator of model/haltank_model.va through the model_datasheet bench at typ, once without mismatch and once for each of 20 fixed-seed mismatch samples (seeds 1 to 20). Each run takes the model's parameters from .ac runs of both banks at every code and of the tank less its banks, with the extracted fine array, and reads every frequency from the model's own transient over 5 to 15 ns. The nominal run sweeps the coarse range at fine 64 and the fine range at coarse 0, 64 and 127. A mismatch sample sweeps the fine range at coarse 64, and each of its 127 steps is given in the sweep's mean LSB. The bench has no row. `make datasheet` writes doc/model_sweep_typ.csv, doc/model_dnl_typ.csv, doc/model_typ.png and doc/model_dnl_typ.png. `python3 tools/datasheet.py --reread` rewrites them from the runs in build/datasheet.
+
+| figure | model at typ |
+|---|---|
+| coarse range at fine 64 | 2.7053 GHz (code 0) to 2.2407 GHz (code 127) |
+| coarse step at fine 64 | 2.784 to 4.846 MHz |
+| mean fine step at coarse 0, 64 and 127 | 99.5, 73.2 and 56.9 kHz |
+| fine step at coarse 64, no mismatch | 0.924 to 1.084 LSB, rollovers 0.933 to 1.074 LSB |
+| fine step at coarse 64, 20 mismatch samples | 0.767 LSB (seed 6) to 1.260 LSB (seed 9), both at rollovers |
+
+Both extremes over the 20 samples are rollover steps, and they lie close to those of fine_dnl at typ (0.771 and 1.251 LSB), which draws the same seeds. Within single samples the smallest or largest step often falls inside a segment instead. Without mismatch the step falls steadily from 1.08 to 0.93 LSB across the fine range, as does the fine bank's own capacitance step.
+
+doc/model_typ.png also carries the transistor points of doc/sweep_typ.csv, the `make results` record, which was not rerun. The model reads high at the fast end of the coarse range: 44.1 MHz (1.66 %) at coarse 0, 14.3 MHz (0.59 %) at coarse 64 and 1.0 MHz (0.04 %) at coarse 127, all at fine 64. Its mean fine step at coarse 64 is 73.2 kHz against the transistors' 70.0 kHz. Note that the transistor record was made with the earlier start and a 2 to 7 ns window.
+
+`make datasheet` took 3.5 minutes and 19.8 CPU-minutes (user time), with the nominal run beside the samples on 7 of the 8 cores and other simulations on the machine.
+
+![model sweeps at typ](doc/model_typ.png)
+
+![model fine steps at typ](doc/model_dnl_typ.png)
+
 ### Simulation settings
 
 Every oscillator bench starts at the oscillator's steady state, as benches/osc_start.sp sets it up, and reads its frequency from interpolated zero crossings of v(xdut.tp) - v(xdut.tn) over 1 to 6 ns of a run at a 1.5 ps maximum step (tools/freq.py). Before that run come two settling passes at a 6 ps step. The first, 4 ns from the operating point with en high, gives the running levels: the tank's common mode and amplitude, the tail mirror's gate line, the buffers' self-bias and the tail's own nodes. The second, 4 ns from those levels, measures how far each slow node jumps over its first two cycles, and the run's start takes that jump out. Each slow node is started where it settles: the PMOS gates at pbias, the bank nodes at their DC level, an off coarse plate at rest plus 0.67 of the tank's single-ended amplitude, and the gate line and the buffers at the second pass's last four cycles. The run's differential kick, 70 mV scaled by the second pass's swing over its last four cycles against its first two, holds about the tank's final energy in the inductor. It is centred on the running common mode less the common mode's own jump in the second pass, and each AC-coupled node starts at its share of the kick. The start-up bench starts from the operating point with en low and a 1 mV offset, raises en at 1 ns with a 50 ps edge and runs 18 ns at a 3 ps maximum step, because the swing's envelope and not its phase sets the start-up time. Every simulation uses ngspice's KLU solver. On cover_off at typ, 0 C, run directly in ngspice with four runs side by side, it took 208 CPU-seconds against the default sparse solver's 405, with the same frequency to 0.001 ppm. In .ci/run, with eight runs sharing the cores, the oscillator runs gained less (see below). The noise runs of pnoise switch back to the sparse solver, because ngspice has no noise analysis on KLU.
@@ -208,10 +230,11 @@ Still open, as signoff/pending lists: the Verilog-A model and its agreement row,
 
 | command | what it does |
 |---|---|
-| `make` | synthesises the fine decoder and runs `make results` |
+| `make` | synthesises the fine decoder, draws the fine array, compiles the model and runs `make datasheet` |
 | `make decoder` | Yosys synthesis of rtl/fine_decoder.sv to sg13g2 cells, written to build/fine_decoder.sp in the kit's port order by tools/spice_netlist.py |
 | `make logic` | the Icarus testbench tb/fine_decoder_tb.sv on the RTL and on the synthesised netlist |
 | `make results` | code sweeps and start-up at typ |
+| `make datasheet` | the model's code sweeps and its fine steps over 20 mismatch samples at typ; writes doc/model_sweep_typ.csv, doc/model_dnl_typ.csv and two plots |
 | `make step-check` | step-halving record of every oscillator bench |
 | `make settle-check` | window against late readings of cover_off and track, and the frequency settling time after enable, at each corner; writes doc/settle_check.csv |
 | `make crossed` | short benches at the crossed corners, outside CI; writes doc/crossed_corners.csv |
@@ -226,4 +249,4 @@ The tools are the ones on the build machine: ngspice with the kit's OSDI models,
 - doc/design_review.rst: the design review of the architecture, with each case, its fix and the run that covers it.
 - doc/failures.rst: design failures met so far, with cause and fix.
 - doc/crossed_corners.rst: the short benches at the crossed corners.
-- doc/settle_check.csv, doc/step_check.csv, doc/sweep_typ.csv: records written by their make targets.
+- doc/settle_check.csv, doc/step_check.csv, doc/sweep_typ.csv, doc/model_sweep_typ.csv, doc/model_dnl_typ.csv: records written by their make targets.
