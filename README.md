@@ -128,7 +128,7 @@ The drift is the core's, and it is a large-signal effect. At the operating point
 
 ### Code sweeps and start-up at typical
 
-`make results` runs the frequency against code and the start-up transient at typ through `signoff sim` and writes doc/sweep_typ.csv, doc/sweep_typ.png and doc/startup_typ.png, with the extracted fine array. The record below was made with the earlier start of the oscillator benches (one settling run, see Simulation settings) and a 2 to 7 ns window, and has not been rerun since. The coarse sweep (fine 64) runs from 2.661 GHz at code 0 to 2.240 GHz at 127, and the fine sweep (coarse 64) from 2.4294 to 2.4205 GHz, monotonic, with 75.3 kHz per code at the low end and 64.9 kHz at the high end as the divider ratio falls. It took 21.8 minutes and 95 CPU-minutes on 8 cores shared with other simulations.
+`make results` runs the frequency against code and the start-up transient at typ through `signoff sim` and writes doc/sweep_typ.csv, doc/sweep_typ.png and doc/startup_typ.png, with the extracted fine array. The record below was made with the present start (two settling passes, read over 1 to 6 ns). The coarse sweep (fine 64) runs from 2.6594 GHz at code 0 to 2.2393 GHz at 127, and the fine sweep (coarse 64) from 2.4284 to 2.4195 GHz, monotonic, with 75.3 kHz per code at the low end and 64.7 kHz at the high end as the divider ratio falls. All caps on started in 3.215 ns at 0 C and 3.680 ns at 70 C. The run took 10.5 minutes on 8 cores, shared with other simulations.
 
 ![frequency against code](doc/sweep_typ.png)
 
@@ -148,7 +148,7 @@ The drift is the core's, and it is a large-signal effect. At the operating point
 
 Both extremes over the 20 samples are rollover steps, and they lie close to those of fine_dnl at typ (0.771 and 1.251 LSB), which draws the same seeds. Within single samples the smallest or largest step often falls inside a segment instead. Without mismatch the step falls steadily from 1.08 to 0.93 LSB across the fine range, as does the fine bank's own capacitance step.
 
-doc/model_typ.png also carries the transistor points of doc/sweep_typ.csv, the `make results` record, which was not rerun. The model reads high at the fast end of the coarse range: 44.1 MHz (1.66 %) at coarse 0, 14.3 MHz (0.59 %) at coarse 64 and 1.0 MHz (0.04 %) at coarse 127, all at fine 64. Its mean fine step at coarse 64 is 73.2 kHz against the transistors' 70.0 kHz. Note that the transistor record was made with the earlier start and a 2 to 7 ns window.
+doc/model_typ.png also carries the transistor points of doc/sweep_typ.csv, the `make results` record. The model reads high at the fast end of the coarse range: 45.9 MHz (1.73 %) at coarse 0, 15.3 MHz (0.63 %) at coarse 64 and 1.4 MHz (0.06 %) at coarse 127, all at fine 64. Its mean fine step at coarse 64 is 73.2 kHz against the transistors' 69.7 kHz.
 
 `make datasheet` took 3.5 minutes and 19.8 CPU-minutes (user time), with the nominal run beside the samples on 7 of the 8 cores and other simulations on the machine.
 
