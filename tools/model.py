@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 from freq import WaveformError, frequency, mean_step, read_wrdata
+from freq import rollover_steps, steps_in_lsb, worst_steps
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CODES = 128
@@ -130,6 +131,8 @@ def probe_top_level(path=os.path.join(ROOT, "cells", "haltank.sp")):
 
 def parameters(folder):
     """Every model parameter at the corner: the banks per code and the tank less its banks."""
+    if "SIGNOFF_TEMP" not in os.environ:
+        raise ModelError("SIGNOFF_TEMP is not set")
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "haltank_probe.sp"), "w") as handle:
         handle.write(probe_top_level())
@@ -154,7 +157,7 @@ def parameters(folder):
     if conductance >= 0:
         raise ModelError(f"no net negative conductance at the operating point ({conductance:g} S)")
     result = {
-        "temperature": float(os.environ.get("SIGNOFF_TEMP", "27")),
+        "temperature": float(os.environ["SIGNOFF_TEMP"]),
         "common_v": fixed["common"],
         "c_fixed": fixed["capacitance"] - coarse[MID] - fine[MID],
         "c_coarse": coarse,
@@ -172,17 +175,16 @@ def parameters(folder):
 
 def model_frequencies(parameters, pairs, folder):
     """Frequency of the model at each (coarse, fine), from its own transients."""
-    temperature = parameters["temperature"]
     values = [("c_fixed", parameters["c_fixed"]), ("i_max", parameters["i_max"]),
               ("v_k", parameters["v_k"])]
     lines = [".include benches/model_tank.sp", ".control", "set num_threads=1", "set wr_singlescale",
-             "set wr_vecnames", f"option temp={temperature}"]
+             "set wr_vecnames"]
     lines += [f"alterparam {name}={value:.9e}" for name, value in values]
 
     def one_run(coarse, fine, stop, start, name):
         return [f"alterparam c_coarse={parameters['c_coarse'][coarse]:.9e}",
                 f"alterparam c_fine={parameters['c_fine'][fine]:.9e}",
-                "reset", f"option temp={temperature}",
+                "reset",
                 f"tran {MODEL_STEP:g} {stop:g} {start:g} {MODEL_STEP:g} uic",
                 "let vd = v(tp) - v(tn)", f"wrdata {name} vd", "destroy"]
 
@@ -294,7 +296,57 @@ def sweep():
     print(f"coarse_step_max_mhz = {coarse_steps.max() / 1e6:.4f}")
 
 
-BENCHES = {"agreement": agreement, "sweep": sweep}
+def datasheet():
+    """The nominal run: the coarse range at fine 64 and the fine range at coarse 0, 64 and 127.
+    A mismatch sample: the fine range at coarse 64 alone."""
+    folder = signoff_files()[2]
+    nominal = not os.environ.get("SIGNOFF_SEED")
+    found = parameters(folder)
+    sweeps = [("fine", MID)]
+    if nominal:
+        sweeps = [("coarse", MID)] + [("fine", coarse) for coarse in (0, MID, CODES - 1)]
+    pairs = [(code, held) if name == "coarse" else (held, code) for name, held in sweeps for code in range(CODES)]
+    frequencies, amplitude = model_frequencies(found, pairs, folder)
+    table = {sweep: np.array(frequencies[index * CODES:(index + 1) * CODES]) for index, sweep in enumerate(sweeps)}
+
+    # RUN TABLE
+    # step_lsb is the step from the code before, in the sweep's mean LSB
+    with open(os.path.join(folder, "datasheet.csv"), "w") as handle:
+        handle.write("sweep,coarse,fine,f_ghz,step_lsb\n")
+        for (name, held), values in table.items():
+            steps = [""] * CODES
+            if name == "fine":
+                steps[1:] = [f"{step:.5f}" for step in steps_in_lsb(values)]
+            for code, value in enumerate(values):
+                coarse, fine = (code, held) if name == "coarse" else (held, code)
+                handle.write(f"{name},{coarse},{fine},{value / 1e9:.9f},{steps[code]}\n")
+
+    # FIGURES
+    print_parameters(found)
+    print(f"model_amplitude_v = {amplitude:.4f}")
+    if nominal:
+        coarse = table["coarse", MID]
+        coarse_steps = coarse[:-1] - coarse[1:]
+        print(f"coarse_0_ghz = {coarse[0] / 1e9:.6f}")
+        print(f"coarse_127_ghz = {coarse[-1] / 1e9:.6f}")
+        print(f"coarse_step_min_mhz = {coarse_steps.min() / 1e6:.4f}")
+        print(f"coarse_step_max_mhz = {coarse_steps.max() / 1e6:.4f}")
+        for held in (0, CODES - 1):
+            values = table["fine", held]
+            print(f"track_step_coarse{held}_khz = {mean_step(values[0], values[-1], FINE_CODES) / 1e3:.3f}")
+    fine = table["fine", MID]
+    low, high = worst_steps(fine)
+    rollovers = rollover_steps(fine)
+    print(f"fine_0_ghz = {fine[0] / 1e9:.6f}")
+    print(f"fine_127_ghz = {fine[-1] / 1e9:.6f}")
+    print(f"track_step_khz = {mean_step(fine[0], fine[-1], FINE_CODES) / 1e3:.3f}")
+    print(f"step_min_lsb = {low:.4f}")
+    print(f"step_max_lsb = {high:.4f}")
+    print(f"rollover_min_lsb = {rollovers.min():.4f}")
+    print(f"rollover_max_lsb = {rollovers.max():.4f}")
+
+
+BENCHES = {"agreement": agreement, "sweep": sweep, "datasheet": datasheet}
 
 
 def main():

@@ -128,7 +128,7 @@ The drift is the core's, and it is a large-signal effect. At the operating point
 
 ### Code sweeps and start-up at typical
 
-`make results` runs the frequency against code and the start-up transient at typ through `signoff sim` and writes doc/sweep_typ.csv, doc/sweep_typ.png and doc/startup_typ.png, with the extracted fine array. The record below was made with the earlier start of the oscillator benches (one settling run, see Simulation settings) and a 2 to 7 ns window, and has not been rerun since. The coarse sweep (fine 64) runs from 2.661 GHz at code 0 to 2.240 GHz at 127, and the fine sweep (coarse 64) from 2.4294 to 2.4205 GHz, monotonic, with 75.3 kHz per code at the low end and 64.9 kHz at the high end as the divider ratio falls. It took 21.8 minutes and 95 CPU-minutes on 8 cores shared with other simulations.
+`make results` runs the frequency against code and the start-up transient at typ through `signoff sim` and writes doc/sweep_typ.csv, doc/sweep_typ.png and doc/startup_typ.png, with the extracted fine array. The record below was made with the present start (two settling passes, read over 1 to 6 ns). The coarse sweep (fine 64) runs from 2.6594 GHz at code 0 to 2.2393 GHz at 127, and the fine sweep (coarse 64) from 2.4284 to 2.4195 GHz, monotonic, with 75.3 kHz per code at the low end and 64.7 kHz at the high end as the divider ratio falls. All caps on started in 3.215 ns at 0 C and 3.680 ns at 70 C. The run took 10.5 minutes on 8 cores, shared with other simulations.
 
 ![frequency against code](doc/sweep_typ.png)
 
@@ -158,6 +158,28 @@ The LO keeps running through the hop, with no missing or runt half-cycle. The se
 The landing misses, and the miss is the model's. The oscillator alone at each code pair (the sweep bench, `--at read_from=15n --at run_stop=25n`) puts 64,60 at +11.49 fine steps above 63,110 and 64,61 at +10.54, against +11.23 and +10.30 in the hop runs, and 64,72 at +0.15 steps. The transistors therefore land at fine 72, twelve codes above the model's 60. The model takes the banks from .ac runs at the operating point, where its coarse step from 63 to 64 equals 50 fine codes. In the running oscillator it equals only about 38. The fine-only search after the hop has to cover that difference. The hand estimate, fine 61, gave the same excursion and settling and landed +10.30 steps high.
 
 ![coarse hop at typ](doc/hop_typ.png)
+
+### Model datasheet at typical
+
+`make datasheet` runs the Verilog-A resonator of model/haltank_model.va through the model_datasheet bench at typ, once without mismatch and once for each of 20 fixed-seed mismatch samples (seeds 1 to 20). Each run takes the model's parameters from .ac runs of both banks at every code and of the tank less its banks, with the extracted fine array, and reads every frequency from the model's own transient over 5 to 15 ns. The nominal run sweeps the coarse range at fine 64 and the fine range at coarse 0, 64 and 127. A mismatch sample sweeps the fine range at coarse 64, and each of its 127 steps is given in the sweep's mean LSB. The bench has no row. `make datasheet` writes doc/model_sweep_typ.csv, doc/model_dnl_typ.csv, doc/model_typ.png and doc/model_dnl_typ.png. `python3 tools/datasheet.py --reread` rewrites them from the runs in build/datasheet.
+
+| figure | model at typ |
+|---|---|
+| coarse range at fine 64 | 2.7053 GHz (code 0) to 2.2407 GHz (code 127) |
+| coarse step at fine 64 | 2.784 to 4.846 MHz |
+| mean fine step at coarse 0, 64 and 127 | 99.5, 73.2 and 56.9 kHz |
+| fine step at coarse 64, no mismatch | 0.924 to 1.084 LSB, rollovers 0.933 to 1.074 LSB |
+| fine step at coarse 64, 20 mismatch samples | 0.767 LSB (seed 6) to 1.260 LSB (seed 9), both at rollovers |
+
+Both extremes over the 20 samples are rollover steps, and they lie close to those of fine_dnl at typ (0.771 and 1.251 LSB), which draws the same seeds. Within single samples the smallest or largest step often falls inside a segment instead. Without mismatch the step falls steadily from 1.08 to 0.93 LSB across the fine range, as does the fine bank's own capacitance step.
+
+doc/model_typ.png also carries the transistor points of doc/sweep_typ.csv, the `make results` record. The model reads high at the fast end of the coarse range: 45.9 MHz (1.73 %) at coarse 0, 15.3 MHz (0.63 %) at coarse 64 and 1.4 MHz (0.06 %) at coarse 127, all at fine 64. Its mean fine step at coarse 64 is 73.2 kHz against the transistors' 69.7 kHz.
+
+`make datasheet` took 3.5 minutes and 19.8 CPU-minutes (user time), with the nominal run beside the samples on 7 of the 8 cores and other simulations on the machine.
+
+![model sweeps at typ](doc/model_typ.png)
+
+![model fine steps at typ](doc/model_dnl_typ.png)
 
 ### Simulation settings
 
@@ -276,10 +298,11 @@ Still open, as signoff/pending lists: the Verilog-A model and its agreement row,
 
 | command | what it does |
 |---|---|
-| `make` | synthesises the fine decoder and runs `make results` |
+| `make` | synthesises the fine decoder, draws the fine array, compiles the model and runs `make datasheet` |
 | `make decoder` | Yosys synthesis of rtl/fine_decoder.sv to sg13g2 cells, written to build/fine_decoder.sp in the kit's port order by tools/spice_netlist.py |
 | `make logic` | the Icarus testbench tb/fine_decoder_tb.sv on the RTL and on the synthesised netlist |
 | `make results` | code sweeps and start-up at typ |
+| `make datasheet` | the model's code sweeps and its fine steps over 20 mismatch samples at typ; writes doc/model_sweep_typ.csv, doc/model_dnl_typ.csv and two plots |
 | `make step-check` | step-halving record of every oscillator bench |
 | `make hop` | the coarse hop from 63 to 64 on transistors at typ, with the model's landing code (HOP_FINE names another); writes doc/hop_typ.csv and doc/hop_typ.png |
 | `make settle-check` | window against late readings of cover_off and track, and the frequency settling time after enable, at each corner; writes doc/settle_check.csv |
@@ -295,4 +318,4 @@ The tools are the ones on the build machine: ngspice with the kit's OSDI models,
 - doc/design_review.rst: the design review of the architecture, with each case, its fix and the run that covers it.
 - doc/failures.rst: design failures met so far, with cause and fix.
 - doc/crossed_corners.rst: the short benches at the crossed corners.
-- doc/settle_check.csv, doc/step_check.csv, doc/sweep_typ.csv, doc/hop_typ.csv: records written by their make targets.
+- doc/settle_check.csv, doc/step_check.csv, doc/sweep_typ.csv, doc/model_sweep_typ.csv, doc/model_dnl_typ.csv, doc/hop_typ.csv: records written by their make targets.
