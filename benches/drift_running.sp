@@ -51,6 +51,8 @@ xbuffer_n tn_buffer lo_n en vdd vss buffer
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* KLU cannot add the matrix entries that the .ic lines on the probed tank nodes need
+option sparse
 op
 let common = v(xdut.tp)
 alterparam kick = $&common
@@ -59,6 +61,7 @@ reset
 * option temp is set after the reset, which would restore the corner's temperature
 foreach temperature 0 70
   option temp=$temperature
+  option sparse
   tran 1p 9n 3n $&step_limit
   let vd = v(xdut.tp) - v(xdut.tn)
   let vcm = (v(xdut.tp) + v(xdut.tn))/2
