@@ -19,23 +19,26 @@ xdrvon6 on6 idle6 vdd vss sg13g2_inv_1
 
 * PLATE RETURN
 * off_k is the DC return of bit k's plates: rest while the bit is off, vss while it is on.
-* The ground device is the size of the inverter NMOS that pulled off_k down before. The rest
-* device carries the charge that pumps a bit's plates up when it turns off, so it grows with
-* the bit from bit 3 (16 plates per 0.74 um) and off_k does not sag under the pulses.
+* The ground device grows with the bit, 0.15 um a unit, so every on plate sees the same
+* common-mode path to vss. With one 0.74 um device a bit, the common-mode load at twice the
+* carrier fell by 14 fF and 1 mS from code 63 to 64, and the running core's capacitance
+* followed it, which cut that one step by 23 %. The rest device carries the charge that pumps
+* a bit's plates up when it turns off, so it grows with the bit from bit 3 (16 plates per
+* 0.74 um) and off_k does not sag under the pulses.
 xrest0 off0 idle0 rest vss sg13_lv_nmos w=0.74u l=0.13u
-xground0 off0 on0 vss vss sg13_lv_nmos w=0.74u l=0.13u
+xground0 off0 on0 vss vss sg13_lv_nmos w=0.15u l=0.13u m=1
 xrest1 off1 idle1 rest vss sg13_lv_nmos w=0.74u l=0.13u
-xground1 off1 on1 vss vss sg13_lv_nmos w=0.74u l=0.13u
+xground1 off1 on1 vss vss sg13_lv_nmos w=0.15u l=0.13u m=2
 xrest2 off2 idle2 rest vss sg13_lv_nmos w=0.74u l=0.13u
-xground2 off2 on2 vss vss sg13_lv_nmos w=0.74u l=0.13u
+xground2 off2 on2 vss vss sg13_lv_nmos w=0.15u l=0.13u m=4
 xrest3 off3 idle3 rest vss sg13_lv_nmos w=0.74u l=0.13u
-xground3 off3 on3 vss vss sg13_lv_nmos w=0.74u l=0.13u
+xground3 off3 on3 vss vss sg13_lv_nmos w=0.15u l=0.13u m=8
 xrest4 off4 idle4 rest vss sg13_lv_nmos w=1.48u l=0.13u
-xground4 off4 on4 vss vss sg13_lv_nmos w=0.74u l=0.13u
+xground4 off4 on4 vss vss sg13_lv_nmos w=0.15u l=0.13u m=16
 xrest5 off5 idle5 rest vss sg13_lv_nmos w=2.96u l=0.13u
-xground5 off5 on5 vss vss sg13_lv_nmos w=0.74u l=0.13u
+xground5 off5 on5 vss vss sg13_lv_nmos w=0.15u l=0.13u m=32
 xrest6 off6 idle6 rest vss sg13_lv_nmos w=5.92u l=0.13u
-xground6 off6 on6 vss vss sg13_lv_nmos w=0.74u l=0.13u
+xground6 off6 on6 vss vss sg13_lv_nmos w=0.15u l=0.13u m=64
 
 * SWITCHES
 * Bit k is 2^k unit cells. Their plates are in parallel, so the switches and pass devices
