@@ -302,15 +302,36 @@ Model and its benches
   from 70.26 to 69.674 kHz (2.428357 and 2.419509 GHz), and the model
   bench's two separate runs at 64,0 and 64,127 now read the same 69.674 kHz.
 
-- The model's landing code for the coarse hop from 63,110 to 64 is fine 60,
-  and the transistor run of the hop (`make hop`, typ, extracted array) settled
-  11.2 fine steps (340 ppm) above its frequency before the hop, against a
-  limit of 4.5 steps. The oscillator alone at each code pair, read over 15 to
-  25 ns, gave the same difference (+11.5 steps at 64,60) and landed within
-  0.15 steps at 64,72, so the hop's dynamics are not the cause. The model
-  takes both banks from .ac runs at the operating point, where one coarse step
-  at 63 to 64 equals 50 fine codes. In the running oscillator it equals about
-  38, which is 24 % less, against the model's fine step error of 5 %. The
-  cause inside the coarse bank (the off units' large-signal capacitance is the
-  first suspect) has not been traced. Not fixed yet: the landing is recorded
-  as a miss, and the fine-only search after the hop must cover twelve codes.
+- The first transistor run of the coarse hop from 63,110 to 64 (`make hop`,
+  typ, extracted array) landed 11.2 fine steps above its frequency before the
+  hop, against a limit of 4.5 steps, with the model's landing code, fine 60.
+  The oscillator alone at each code pair (sweep bench read over 15 to 25 ns)
+  gave the same, and landed at fine 72, so the hop's dynamics were not the
+  cause. The sweep bench at coarse 62 to 65, fine 64, gave steps of 3.309,
+  2.540 and 3.291 MHz: the single step from 63 to 64 was 23 % short, while
+  the model's .ac steps are all 2.037 fF.
+- The coarse bank alone did not show it. Driven by sinusoids at the tank's
+  running level (0.385 V common mode, 0.367 V amplitude, 2.424 GHz), and
+  again with the running tank's own harmonics up to the fifth, its
+  large-signal capacitance stepped by 2.048 to 2.064 fF at 62 to 65 (a deck
+  of the bank alone in ngspice at typ, not kept). drift_running at 62 to 65
+  (`signoff sim signoff/haltank.toml drift_running --corner typ --at
+  coarse=62,63,64,65`, 0 C, its own start) split the tank by block:
+  the coarse bank stepped by 2.04 to 2.07 fF, and the core's running
+  capacitance fell by 0.11, 0.72 and 0.10 fF. At 63 to 64 the core took back
+  a third of the step.
+- The cause was the bank's common-mode load. Each bit grounded its on plates
+  through one 0.74 um device, whatever its size, so a unit of bit 0 was held
+  more firmly than a unit of bit 6. benches/coarse_common.sp, the bank
+  alone with a common-mode signal at twice the carrier, gave 1.0 to 1.8 fF
+  and 0.05 mS a code, but -14 fF and -1.0 mS from 63 to 64. That load shapes the tank's
+  common-mode second harmonic, and the core, which runs voltage-limited,
+  turns a change of it into a change of its differential capacitance.
+- The ground device now grows with the bit, 0.15 um a unit. The common-mode
+  load then steps by 1.1 fF and 0.05 mS a code, 1.3 fF and 0.15 mS at 63 to
+  64 (`signoff sim signoff/haltank.toml coarse_common --corner typ`), and
+  the sweep bench gave 3.292, 3.353 and 3.261 MHz at 62 to 65. A
+  ground device of 0.74 um a unit gave 3.297, 3.336 and 3.266 MHz. The
+  smaller one was taken, because it adds less gate load on the drivers and
+  less junction on off_k. They moved the frequency at 62 down by 0.043 and
+  0.049 %.
