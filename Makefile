@@ -99,7 +99,7 @@ settle-check: decoder layout model $(PACKAGES)
 # code from model_sweep's parameters at typical, unless HOP_FINE names one. HOP_STEP_ERROR
 # is the model bench's step error at typical, which widens the landing's limit.
 HOP_FINE ?=
-HOP_STEP_ERROR ?= 0.0504
+HOP_STEP_ERROR ?= 0.0588
 
 hop: decoder layout model $(PACKAGES)
 	$(PYTHON) tools/hop.py $(if $(HOP_FINE),--fine-after $(HOP_FINE)) --step-error $(HOP_STEP_ERROR)

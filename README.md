@@ -94,7 +94,7 @@ The crossings of supply, temperature and process that the locked corners leave o
 
 ### Coarse plate bias
 
-Each coarse plate returns through a minimum pass device (0.15/0.13 um, gate at 0.75 vdd) to its bit's off_k, which the bit's drivers switch to vss while the bit is on and to a rest rail while it is off. An on plate sits at 0 V with its switch gate at vdd. An off plate sees its pass device in weak inversion, where it conducts both ways, so the plate's trough clamps near rest and its mean settles about 0.67 of the tank's amplitude above it, from above and from below. rest comes from an NMOS follower of 200 fingers, each a pass device, at about 10 uA, with its gate on its own ladder 46 mV above the pass gates. Each pass device then carries a fixed share of the follower's current, 4 to 20 nA at the corners and crossings tried. doc/failures.rst gives the earlier bias, whose plates the swing pumped up until they floated, and the attempts on the way.
+Each coarse plate returns through a minimum pass device (0.15/0.13 um, gate at 0.75 vdd) to its bit's off_k, which the bit's drivers switch to vss while the bit is on and to a rest rail while it is off. An on plate sits at 0 V with its switch gate at vdd. The ground device that pulls off_k to vss grows with the bit, 0.15 um a unit, so every on plate has the same common-mode path and the bank's common-mode load at twice the carrier steps evenly with the code (benches/coarse_common.sp). With one 0.74 um device a bit, that load fell by 14 fF and 1 mS from 63 to 64, the voltage-limited core turned the change into 0.72 fF of its own capacitance, and the running step from 63 to 64 came out 23 % short (doc/failures.rst). An off plate sees its pass device in weak inversion, where it conducts both ways, so the plate's trough clamps near rest and its mean settles about 0.67 of the tank's amplitude above it, from above and from below. rest comes from an NMOS follower of 200 fingers, each a pass device, at about 10 uA, with its gate on its own ladder 46 mV above the pass gates. Each pass device then carries a fixed share of the follower's current, 4 to 20 nA at the corners and crossings tried. doc/failures.rst gives the earlier bias, whose plates the swing pumped up until they floated, and the attempts on the way.
 
 benches/plate_bias.sp drives the bank alone, all off, with sinusoids at the tank's level at each corner (cover_off at 0 C), and starts every plate at 1.2 V and then at 0.3 V. It has no row. Each line is one `signoff sim signoff/haltank.toml plate_bias --corner C --at temp=0`, with the tank set by `--at common=... --at swing=... --at freq=...` at slow and fast and `--at run_stop=1000n` at slow:
 
@@ -128,7 +128,7 @@ The drift is the core's, and it is a large-signal effect. At the operating point
 
 ### Code sweeps and start-up at typical
 
-`make results` runs the frequency against code and the start-up transient at typ through `signoff sim` and writes doc/sweep_typ.csv, doc/sweep_typ.png and doc/startup_typ.png, with the extracted fine array. The record below was made with the present start (two settling passes, read over 1 to 6 ns). The coarse sweep (fine 64) runs from 2.6594 GHz at code 0 to 2.2393 GHz at 127, and the fine sweep (coarse 64) from 2.4284 to 2.4195 GHz, monotonic, with 75.3 kHz per code at the low end and 64.7 kHz at the high end as the divider ratio falls. All caps on started in 3.215 ns at 0 C and 3.680 ns at 70 C. The run took 10.5 minutes on 8 cores, shared with other simulations.
+`make results` runs the frequency against code and the start-up transient at typ through `signoff sim` and writes doc/sweep_typ.csv, doc/sweep_typ.png and doc/startup_typ.png, with the extracted fine array. The record below was made with the present start (two settling passes, read over 1 to 6 ns). The coarse sweep (fine 64) runs from 2.6594 GHz at code 0 to 2.2366 GHz at 127, and the fine sweep (coarse 64) from 2.4265 to 2.4177 GHz, monotonic, with 74.8 kHz per code at the low end and 64.1 kHz at the high end as the divider ratio falls. All caps on started in 3.215 ns at 0 C and 3.680 ns at 70 C. The run took 7.8 minutes and 38.6 CPU-minutes on 8 cores, beside the hop run.
 
 ![frequency against code](doc/sweep_typ.png)
 
@@ -140,22 +140,22 @@ Firmware moves coarse by one and then searches the fine code alone, and the hop 
 
 The code sources keep their DC level unless a deck sets hop_at, and benches/osc_start.sp keeps the hop out of its settling passes. cover_off at typ, 0 C wrote the same osc0.txt, byte for byte, before and after this change (2.653666 GHz). A hop at 2 ns, inside the 4 ns settling passes, left the passes' readings and the run's crossings before 2 ns exactly as with the hop at 6 ns.
 
-`make hop` runs model_sweep and then the hop through `signoff sim`, and tools/hop.py writes doc/hop_typ.csv and doc/hop_typ.png. It reads the frequency before the hop over the whole cycles of the last 3 ns before it, because the first cycles of the run still carry the start's own mode (1 to 6 ns reads 43 ppm higher). The frequency after is the mean over the last 40 cycles. A fine step is the model's own at the landing code, 73.4 kHz, and the landing must lie within 2 fine steps plus the model bench's step error at typ (5.04 %) times the 50 codes moved. From `signoff sim signoff/haltank.toml hop --corner typ --at fine_after=60` (extracted fine array, other blocks schematic):
+`make hop` runs model_sweep and then the hop through `signoff sim`, and tools/hop.py writes doc/hop_typ.csv and doc/hop_typ.png. It reads the frequency before the hop over the whole cycles of the last 3 ns before it, because the first cycles of the run still carry the start's own mode (1 to 6 ns reads 41 ppm higher). The frequency after is the mean over the last 40 cycles. A fine step is the model's own at the landing code, 73.4 kHz, and the landing must lie within 2 fine steps plus the model bench's step error at typ (5.88 %) times the 50 codes moved. From `make hop`, that is `signoff sim signoff/haltank.toml hop --corner typ --at fine_after=60` (extracted fine array, other blocks schematic):
 
 | figure | value | limit |
 |---|---|---|
-| frequency before, 3 to 6 ns | 2.423053 GHz | |
-| frequency after, last 40 cycles | 2.423878 GHz | |
-| landing | +11.23 fine steps (+340 ppm) | within 4.52 steps, missed |
-| largest excursion, 4-cycle mean | +4.81 % at 0.75 ns after the hop (+7.15 % over one cycle) | |
-| from the hop until f holds within 40 ppm | 8.9 ns | |
-| largest half-period change between neighbours | 2.51 %, over 315 half-cycles | at most 10 % |
-| off plates of bits 0 to 5 within 10 mV of 0.757 V | 31.2 to 31.6 ns after the hop | |
-| highest off plate after the hop | 1.062 V | at most 1.5 V |
+| frequency before, 3 to 6 ns | 2.422030 GHz | |
+| frequency after, last 40 cycles | 2.422070 GHz | |
+| landing | +0.55 fine steps (+17 ppm) | within 4.94 steps |
+| largest excursion, 4-cycle mean | +1.90 % at 0.77 ns after the hop | |
+| from the hop until f holds within 40 ppm | 4.9 ns | |
+| largest half-period change between neighbours | 6.38 %, over 314 half-cycles | at most 10 % |
+| off plates of bits 0 to 5 within 10 mV of 0.760 V | 27.2 to 27.6 ns after the hop | |
+| highest off plate after the hop | 1.068 V | at most 1.5 V |
 
-The LO keeps running through the hop, with no missing or runt half-cycle. The seven coarse pins cross mid-level within 0.1 ps of each other and the fine pins within 11 ps, yet the frequency rises by up to 7 % over the next three cycles and comes back within 1 % after about 3 ns. The excursion therefore comes from inside the coarse bank and has not been traced further. The run took 7.6 minutes on one thread, 432 s of it the measured transient.
+The LO keeps running through the hop, with no missing or runt half-cycle, and lands within a fine step of the frequency before it. The seven coarse pins cross mid-level within 0.1 ps of each other and the fine pins within 11 ps, yet the frequency rises by up to 1.9 % over the next cycles and comes back within 1 % after 1.2 ns and within 0.1 % after 2.8 ns. We read the excursion as the time bit 6 takes to come on: its plates start at their off level, near 0.76 V, so its switches conduct weakly until the ground devices have pulled the plates to 0 V. Bit 6's plates were not saved in the run, so this is not traced node by node, but the larger ground devices cut the excursion from 4.8 to 1.9 % and the settling from 8.9 to 4.9 ns. The run took 9.0 minutes on one thread, 459 s of it the measured transient, beside other simulations.
 
-The landing misses, and the miss is the model's. The oscillator alone at each code pair (the sweep bench, `--at read_from=15n --at run_stop=25n`) puts 64,60 at +11.49 fine steps above 63,110 and 64,61 at +10.54, against +11.23 and +10.30 in the hop runs, and 64,72 at +0.15 steps. The transistors therefore land at fine 72, twelve codes above the model's 60. The model takes the banks from .ac runs at the operating point, where its coarse step from 63 to 64 equals 50 fine codes. In the running oscillator it equals only about 38. The fine-only search after the hop has to cover that difference. The hand estimate, fine 61, gave the same excursion and settling and landed +10.30 steps high.
+The first run of the hop, on the bank before its ground devices grew with the bit, landed 11.2 fine steps high (+340 ppm), with an excursion of 4.8 % and 8.9 ns to 40 ppm. The oscillator alone at fixed codes showed that the running step from 63 to 64 was 23 % short of its neighbours, although the bank alone steps evenly at small and at large signal. doc/failures.rst gives the cause, the bank's common-mode load, and the fix.
 
 ![coarse hop at typ](doc/hop_typ.png)
 
@@ -169,13 +169,13 @@ The landing misses, and the miss is the model's. The oscillator alone at each co
 | coarse step at fine 64 | 2.784 to 4.846 MHz |
 | mean fine step at coarse 0, 64 and 127 | 99.5, 73.2 and 56.9 kHz |
 | fine step at coarse 64, no mismatch | 0.924 to 1.084 LSB, rollovers 0.933 to 1.074 LSB |
-| fine step at coarse 64, 20 mismatch samples | 0.767 LSB (seed 6) to 1.260 LSB (seed 9), both at rollovers |
+| fine step at coarse 64, 20 mismatch samples | 0.767 LSB (seed 20) to 1.256 LSB (seed 9), both at rollovers |
 
 Both extremes over the 20 samples are rollover steps, and they lie close to those of fine_dnl at typ (0.771 and 1.251 LSB), which draws the same seeds. Within single samples the smallest or largest step often falls inside a segment instead. Without mismatch the step falls steadily from 1.08 to 0.93 LSB across the fine range, as does the fine bank's own capacitance step.
 
-doc/model_typ.png also carries the transistor points of doc/sweep_typ.csv, the `make results` record. The model reads high at the fast end of the coarse range: 45.9 MHz (1.73 %) at coarse 0, 15.3 MHz (0.63 %) at coarse 64 and 1.4 MHz (0.06 %) at coarse 127, all at fine 64. Its mean fine step at coarse 64 is 73.2 kHz against the transistors' 69.7 kHz.
+doc/model_typ.png also carries the transistor points of doc/sweep_typ.csv, the `make results` record. The model reads high at the fast end of the coarse range: 45.9 MHz (1.73 %) at coarse 0, 17.1 MHz (0.71 %) at coarse 64 and 4.1 MHz (0.18 %) at coarse 127, all at fine 64. Its mean fine step at coarse 64 is 73.2 kHz against the transistors' 69.1 kHz.
 
-`make datasheet` took 3.5 minutes and 19.8 CPU-minutes (user time), with the nominal run beside the samples on 7 of the 8 cores and other simulations on the machine.
+`make datasheet` took 2.5 minutes and 17.2 CPU-minutes (user time), with the nominal run beside the samples on 7 of the 8 cores.
 
 ![model sweeps at typ](doc/model_typ.png)
 
@@ -231,11 +231,11 @@ The model bench runs the transistors at 64,0 and 64,127 with the settled start o
 
 | corner | C_fixed | net conductance | I_max | V_k | model at 64,0 | transistors at 64,0 | model step | transistors' step | step error |
 |---|---|---|---|---|---|---|---|---|---|
-| typ | 459.86 fF | -3.835 mS | 0.801 mA | 0.209 V | 2.4439 GHz | 2.4284 GHz | 73.188 kHz | 69.674 kHz | 5.04 % |
-| slow | 482.71 fF | -4.030 mS | 0.758 mA | 0.188 V | 2.3747 GHz | 2.3712 GHz | 65.400 kHz | 63.078 kHz | 3.68 % |
-| fast | 437.64 fF | -3.514 mS | 0.831 mA | 0.236 V | 2.5172 GHz | 2.4978 GHz | 81.206 kHz | 77.419 kHz | 4.89 % |
+| typ | 459.86 fF | -3.835 mS | 0.801 mA | 0.209 V | 2.4439 GHz | 2.4265 GHz | 73.189 kHz | 69.127 kHz | 5.88 % |
+| slow | 482.71 fF | -4.030 mS | 0.758 mA | 0.188 V | 2.3747 GHz | 2.3696 GHz | 65.400 kHz | 62.707 kHz | 4.30 % |
+| fast | 437.64 fF | -3.514 mS | 0.831 mA | 0.236 V | 2.5172 GHz | 2.4962 GHz | 81.206 kHz | 77.198 kHz | 5.19 % |
 
-The model reads 0.15 to 0.78 % high in frequency and 3.7 to 5.0 % high in step, within the 10 % of model_step at every corner. Both errors come from taking the blocks at their operating point. At typ the transistors' two frequencies, through the same equation, imply 709.0 fF at 64,0 and a fine full scale of 5.144 fF, against the model's 699.3 fF and 5.298 fF. The running core carries the extra capacitance (see Temperature drift), and the fine bank's small-signal full scale is 3.0 % above its large-signal one. Each bench run takes about 1.8 minutes and 3 CPU-minutes, most of it the two transistor transients.
+The model reads 0.22 to 0.85 % high in frequency and 4.3 to 5.9 % high in step, within the 10 % of model_step at every corner. Both errors come from taking the blocks at their operating point. At typ the transistors' two frequencies, through the same equation, imply 710.1 fF at 64,0 and a fine full scale of 5.116 fF, against the model's 699.3 fF and 5.298 fF. The running core carries the extra capacitance (see Temperature drift), and the fine bank's small-signal full scale is 3.6 % above what the running oscillator shows. Each bench run takes about 1.8 minutes and 3 CPU-minutes, most of it the two transistor transients.
 
 The model_sweep bench runs the same parameter runs and the model alone over the whole coarse range at fine 64, the whole fine range at coarse 64, and codes 0,0 and 127,127, at typ. It takes about a minute. Four rows of the project's own judge the model with it, because the code search takes its constants from the model: all on at most 2.35 GHz, all off at least 2.55 GHz, the mean track step at most 90 kHz, and every coarse step above zero. From `signoff sim signoff/haltank.toml model_sweep --corner typ`:
 
