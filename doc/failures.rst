@@ -335,3 +335,8 @@ Model and its benches
   smaller one was taken, because it adds less gate load on the drivers and
   less junction on off_k. They moved the frequency at 62 down by 0.043 and
   0.049 %.
+- drift_running, which no row reads, had not run since every simulation
+  moved to ngspice's KLU solver. Its .ic lines on the probed tank nodes need
+  matrix entries that KLU cannot add, so its operating point and both
+  transients aborted. The deck now switches to the sparse solver after every
+  reset, because a reset restores the configuration's options.

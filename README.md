@@ -58,29 +58,34 @@ Each block is one hand-written SPICE subcircuit in cells/, with the reasons for 
 
 ## Results
 
-The figures below come from one `signoff run signoff/haltank.toml`, the one in .ci/run on a clean clone recorded under Simulation settings, over typ (tt, 1.2 V, 27 C unless a temperature is given), slow (ss, 1.08 V, 0 C, wcs) and fast (ff, 1.32 V, 70 C, bcs). The fine array is its extracted netlist (capacitance only) in every bench, and the other blocks are schematics with junction areas and estimated wire loads, which signoff reports as "on the schematic". Every oscillator figure is read after the settled start described under simulation settings.
+The figures below come from one `signoff run signoff/haltank.toml`, the one in .ci/run on a clean clone recorded under Simulation settings, over typ (tt, 1.2 V, 27 C unless a temperature is given), slow (ss, 1.08 V, 0 C, wcs) and fast (ff, 1.32 V, 70 C, bcs). The last column says what each figure is read from. "extracted" is the whole circuit, or the bank, with the fine array as its extracted netlist (capacitance only) and the other blocks as schematics with junction areas and estimated wire loads, which signoff reports as "on the schematic". "schematic" has no drawn block in it, and "model" is the Verilog-A model with its parameters from bank runs at the same corner. Every oscillator figure is read after the settled start described under simulation settings.
 
-| row | limit | typical | worst corner | bench |
-|---|---|---|---|---|
-| coverage, all caps on | at most 2.35 GHz | 2.2315 GHz (0 C), 2.2386 GHz (70 C) | 2.3054 GHz, fast 70 C | cover_on |
-| coverage, all caps off | at least 2.55 GHz | 2.6537 GHz (0 C), 2.6794 GHz (70 C) | 2.6114 GHz, slow 0 C | cover_off |
-| mean track step at coarse 64 | at most 90 kHz | 70.3 kHz | 77.7 kHz, fast | track |
-| rollover step, smallest (20 mismatch samples a corner) | at least 0.5 LSB | 0.771 LSB | 0.762 LSB, fast | fine_dnl |
-| rollover step, largest (20 mismatch samples a corner) | at most 1.5 LSB | 1.251 LSB | 1.264 LSB, fast | fine_dnl |
-| fine full scale over largest coarse step | at least 2 | 2.59 | 2.30, slow | span |
-| start-up to 0.5 Vpp, all caps on | at most 40 ns | 3.2 ns (0 C), 3.7 ns (70 C) | 11.6 ns, slow 70 C | startup |
-| power at 64,64 | at most 4.6 mW | 1.49 mW | | lo |
-| LO swing at the driver input | at least 95 % of vdd | 104 % | | lo |
-| LO swing at the driver input, every corner | at least 90 % of vdd | 104 % | 101 %, fast | lo |
-| buffer self-bias phase margin | at least 45 deg | 76.3 deg | 76.3 deg, typ | buffer_loop |
-| buffer bias settling after enable | at most 40 ns | 3.2 ns | 3.2 ns, slow | buffer_start |
-| decoder testbench failures | 0 | 0 (RTL and gates) | | logic |
-| decoder outputs unknown | 0 | 0 (RTL and gates) | | logic |
-| off coarse plate, plate to switch gate (own row) | at most 1.5 V | 1.161 V (0 C), 1.105 V (70 C) | 1.270 V, fast 0 C | cover_off |
-| phase noise at 1 MHz, Leeson estimate (stretch) | at most -108 dBc/Hz | -115.8 dBc/Hz | -113.3 dBc/Hz, fast | pnoise |
-| drift at fixed codes (stretch) | at most 40 ppm/C | 88.8 ppm/C (2.4161 GHz at 0 C, 2.4311 GHz at 70 C) | 118.4 ppm/C, fast (49.9 slow) | drift |
+| row | limit | typical | worst corner | bench | from |
+|---|---|---|---|---|---|
+| coverage, all caps on | at most 2.35 GHz | 2.2292 GHz (0 C), 2.2357 GHz (70 C) | 2.3032 GHz, fast 70 C | cover_on | extracted |
+| coverage, all caps off | at least 2.55 GHz | 2.6537 GHz (0 C), 2.6794 GHz (70 C) | 2.6115 GHz, slow 0 C | cover_off | extracted |
+| mean track step at coarse 64 | at most 90 kHz | 69.13 kHz | 77.20 kHz, fast | track | extracted |
+| rollover step, smallest (20 mismatch samples a corner) | at least 0.5 LSB | 0.771 LSB | 0.762 LSB, fast | fine_dnl | extracted |
+| rollover step, largest (20 mismatch samples a corner) | at most 1.5 LSB | 1.251 LSB | 1.264 LSB, fast | fine_dnl | extracted |
+| fine full scale over largest coarse step | at least 2 | 2.59 | 2.30, slow | span | extracted |
+| start-up to 0.5 Vpp, all caps on | at most 40 ns | 3.2 ns (0 C), 3.7 ns (70 C) | 11.6 ns, slow 70 C | startup | extracted |
+| power at 64,64 | at most 4.6 mW | 1.49 mW | | lo | extracted |
+| LO swing at the driver input | at least 95 % of vdd | 104 % | | lo | extracted |
+| LO swing at the driver input, every corner | at least 90 % of vdd | 104 % | 101 %, fast | lo | extracted |
+| buffer self-bias phase margin | at least 45 deg | 76.3 deg | 76.3 deg, typ | buffer_loop | schematic |
+| buffer bias settling after enable | at most 40 ns | 3.2 ns | 3.2 ns, slow | buffer_start | schematic |
+| model's mean track step against the transistors' | within 10 % | 5.88 % | 5.88 %, typ (4.30 slow, 5.19 fast) | model | model against extracted |
+| decoder testbench failures | 0 | 0 (RTL and gates) | | logic | RTL and gates |
+| decoder outputs unknown | 0 | 0 (RTL and gates) | | logic | RTL and gates |
+| off coarse plate, plate to switch gate (own row) | at most 1.5 V | 1.161 V (0 C), 1.105 V (70 C) | 1.270 V, fast 0 C | cover_off | extracted |
+| model, all caps on (own row) | at most 2.35 GHz | 2.2373 GHz | | model_sweep | model |
+| model, all caps off (own row) | at least 2.55 GHz | 2.7120 GHz | | model_sweep | model |
+| model, mean track step at coarse 64 (own row) | at most 90 kHz | 73.19 kHz | | model_sweep | model |
+| model, smallest coarse step at fine 64 (own row) | above 0 MHz | 2.784 MHz | | model_sweep | model |
+| phase noise at 1 MHz, Leeson estimate (stretch) | at most -108 dBc/Hz | -115.8 dBc/Hz | -113.4 dBc/Hz, fast | pnoise | extracted |
+| drift at fixed codes (stretch) | at most 40 ppm/C | 84.7 ppm/C (2.4146 GHz at 0 C, 2.4290 GHz at 70 C) | 111.4 ppm/C, fast (48.8 slow) | drift | extracted |
 
-The model's agreement row and the three rows of the logic flow are not built yet and stand in signoff/pending. The run also checks the planted fault in tests/faults/fine_bank_divider_swapped.patch, which swaps the sizes of the fine bank's series and shunt MIMs, and fine_span must miss with it. The off coarse plate row is the project's own, not the specification's, and holds the coarse switches inside the lv devices' 1.5 V rating.
+The three rows of the logic flow are not built yet and stand in signoff/pending. The run also checks two planted faults. tests/faults/fine_bank_divider_swapped.patch swaps the sizes of the fine bank's series and shunt MIMs, and fine_span must miss with it. tests/faults/coarse_bit6_on_bit5_driver.patch wires coarse bit 6's switch gate to bit 5's driver, and model_coarse_step must miss with it. Both were caught. The off coarse plate row and the four rows on the model's sweep are the project's own, not the specification's. The first holds the coarse switches inside the lv devices' 1.5 V rating, and the others judge the model that the code search takes its constants from (see Model).
 
 The span bench converts both steps to Hz with the typical tank at each end (0.585 and 0.851 pF with the inductor's pull) at every corner, not with each corner's own oscillator frequency. With all units off it also prints the divider ratio (0.581 typ, 0.589 slow) and the capacitance of one bank node with everything on it (190.8 fF typ, 202.3 fF slow, 179.4 fF fast).
 
@@ -103,6 +108,8 @@ benches/plate_bias.sp drives the bank alone, all off, with sinusoids at the tank
 | typ, 600 ns | 0.505 V | 0.7947 / 0.7947 V | 358 / 34 ns | 1.162 V | 0.431 V | 1.96 uS | 14.4 uA |
 | slow, 1000 ns | 0.357 V | 0.6625 / 0.6622 V | 816 / 50 ns | 1.042 V | 0.287 V | 1.36 uS | 8.9 uA |
 | fast, 600 ns | 0.648 V | 0.9120 / 0.9120 V | 163 / 26 ns | 1.254 V | 0.573 V | 3.42 uS | 23.3 uA |
+
+The typ line was run again on the bank with its ground devices grown with the bit, and gave the same figures to the last digit shown. The slow and fast lines were not run again; the change touches only the on bits' path to vss and the junction on off_k.
 
 The bank's conductance, off switches included, stays under 0.35 % of the tank's 1.1 mS. A plate above its level comes back at 0.65 (slow) to 1.7 mV/ns (fast). In ngspice runs of the bank on plate_bias's tank at typ, 0 C, the plates of the bits that turned off came within 10 mV of their level about 40 ns after a code step from 63 to 64 and about 45 ns after one from 127 to 0. The IP draws about 24 uA more with en low at fast, almost all of it this bias. span reads the bank at its operating point, where an off plate sits at rest, so coarse_off_ff at typ rose from 51.73 to 53.62 fF and the coarse step fell by 0.7 % to 2.037 fF (fine_span 2.59 at typ, 2.30 at slow).
 
@@ -183,13 +190,13 @@ doc/model_typ.png also carries the transistor points of doc/sweep_typ.csv, the `
 
 ### Simulation settings
 
-Every oscillator bench starts at the oscillator's steady state, as benches/osc_start.sp sets it up, and reads its frequency from interpolated zero crossings of v(xdut.tp) - v(xdut.tn) over 1 to 6 ns of a run at a 1.5 ps maximum step (tools/freq.py). Before that run come two settling passes at a 6 ps step. The first, 4 ns from the operating point with en high, gives the running levels: the tank's common mode and amplitude, the tail mirror's gate line, the buffers' self-bias and the tail's own nodes. The second, 4 ns from those levels, measures how far each slow node jumps over its first two cycles, and the run's start takes that jump out. Each slow node is started where it settles: the PMOS gates at pbias, the bank nodes at their DC level, an off coarse plate at rest plus 0.67 of the tank's single-ended amplitude, and the gate line and the buffers at the second pass's last four cycles. The run's differential kick, 70 mV scaled by the second pass's swing over its last four cycles against its first two, holds about the tank's final energy in the inductor. It is centred on the running common mode less the common mode's own jump in the second pass, and each AC-coupled node starts at its share of the kick. The start-up bench starts from the operating point with en low and a 1 mV offset, raises en at 1 ns with a 50 ps edge and runs 18 ns at a 3 ps maximum step, because the swing's envelope and not its phase sets the start-up time. Every simulation uses ngspice's KLU solver. On cover_off at typ, 0 C, run directly in ngspice with four runs side by side, it took 208 CPU-seconds against the default sparse solver's 405, with the same frequency to 0.001 ppm. In .ci/run, with eight runs sharing the cores, the oscillator runs gained less (see below). The noise runs of pnoise switch back to the sparse solver, because ngspice has no noise analysis on KLU.
+Every oscillator bench starts at the oscillator's steady state, as benches/osc_start.sp sets it up, and reads its frequency from interpolated zero crossings of v(xdut.tp) - v(xdut.tn) over 1 to 6 ns of a run at a 1.5 ps maximum step (tools/freq.py). Before that run come two settling passes at a 6 ps step. The first, 4 ns from the operating point with en high, gives the running levels: the tank's common mode and amplitude, the tail mirror's gate line, the buffers' self-bias and the tail's own nodes. The second, 4 ns from those levels, measures how far each slow node jumps over its first two cycles, and the run's start takes that jump out. Each slow node is started where it settles: the PMOS gates at pbias, the bank nodes at their DC level, an off coarse plate at rest plus 0.67 of the tank's single-ended amplitude, and the gate line and the buffers at the second pass's last four cycles. The run's differential kick, 70 mV scaled by the second pass's swing over its last four cycles against its first two, holds about the tank's final energy in the inductor. It is centred on the running common mode less the common mode's own jump in the second pass, and each AC-coupled node starts at its share of the kick. Each run of a two-run deck (track, drift) starts from the nominal 70 mV, which the deck keeps before its first analysis, so the two runs start alike. The start-up bench starts from the operating point with en low and a 1 mV offset, raises en at 1 ns with a 50 ps edge and runs 18 ns at a 3 ps maximum step, because the swing's envelope and not its phase sets the start-up time. Every simulation uses ngspice's KLU solver. On cover_off at typ, 0 C, run directly in ngspice with four runs side by side, it took 208 CPU-seconds against the default sparse solver's 405, with the same frequency to 0.001 ppm. In .ci/run, with eight runs sharing the cores, the oscillator runs gained less (see below). The noise runs of pnoise switch back to the sparse solver, because ngspice has no noise analysis on KLU.
 
 The first cut started every run with a 0.2 V offset held across the inductor, whose 9 ohm DC path turned it into 22 mA and about seven times the tank's final energy. The first cycles then swung 1.7 V and left every coupling capacitor away from its settled level, so the 3 to 9 ns window read 0.33 % high. doc/failures.rst gives the runs that found this. Two slow processes remain in the design. The swing relaxes to its current limit over some 3 ns, with the tail mirror's gate line, which the tail's ripple reaches through the units' drains. The off coarse plates pump up from rest with a time constant of 15 to 20 ns at typ, so the measured run starts them at their running level (see Coarse plate bias). The start before the present one, a single 8 ns settling run at 4 ps and a measured run read over 8.5 to 13.5 ns, started the tail's own nodes at their DC levels, and every slow node jumped over its first cycles; cover_off at typ, 0 C read 164 ppm above its 24 to 29 ns value, and each oscillator run cost about 300 CPU-seconds in .ci/run (doc/failures.rst).
 
 `make settle-check` runs cover_off and track at each corner twice, once as signoff runs them and once read over 24 to 29 ns, and a 120 ns start-up at codes 64,64 and a 1.5 ps step that gives the time after enable until the frequency holds within 40 ppm. It writes doc/settle_check.csv.
 
-The record, `make settle-check` on the extracted array with the present start (two settling passes, read from 1 ns):
+The record, `make settle-check` on the extracted array with the two settling passes, read from 1 ns. It was made before the second run's kick was mended and before the coarse bank's ground devices grew with the bit, and was not run again:
 
 | corner | cover_off 0 C | cover_off 70 C | track fine 0 | track fine 127 | track step |
 |---|---|---|---|---|---|
@@ -203,7 +210,7 @@ After enable at codes 64,64 the frequency comes within 40 ppm of its value over 
 
 doc/step_check.csv is the step-halving record of every oscillator bench at typ on the extracted array, written by `make step-check` with the earlier start (not rerun with the present one). Halving the maximum step from 1.5 to 0.75 ps moved every frequency by 28 to 38 ppm, under the 50 ppm that the step must hold. Halving the start-up bench's 3 ps step to 1.5 ps left both start-up times unchanged (3.215 ns at 0 C, 3.680 ns at 70 C). Its CPU times were taken with seven to nine simulations sharing the 8 cores.
 
-.ci/run on a clean clone, with nothing else running, took 21.4 minutes and 124 CPU-minutes (user time) in all, pytest and signoff/fine_array.toml included, within the budget of 150 CPU-minutes that a 2-core machine needs to stay inside CI's 120 minutes. From the run folders' file times (eight simulations sharing the cores), the 60 fine_dnl samples took 23.4 minutes, cover_on 18.6, the six start-up runs 17.3, cover_off 17.0, drift 16.5, track 16.3, pnoise 8.7, lo 8.5, span 5.2 and the planted fault's three span runs 4.3. One oscillator run now costs about 165 to 185 CPU-seconds in CI, against about 290 to 300 with the earlier start, because its two settling passes at 6 ps cost less than the 8.5 ns lead-in at 1.5 ps that they replace. The run before that change took 28.1 minutes and 177 CPU-minutes, and the one before KLU and the 3 ps start-up step 26.8 minutes and 187 CPU-minutes. `signoff run signoff/fine_array.toml` takes under a minute.
+.ci/run on a clean clone of the present design, with nothing else running, took 9.1 minutes and 59.0 CPU-minutes (user time) in all, pytest and signoff/fine_array.toml included, against the ceiling of 180 CPU-minutes that keeps a 2-core machine inside CI's 120 minutes. From the run folders' file times (eight simulations sharing the cores, each run on one thread except the model bench, which runs its two transistor transients side by side), the 60 fine_dnl samples took 8.4 minutes, drift 6.6, cover_off 6.4, cover_on 6.3, track 6.1, the six start-up runs 5.9, the model bench's three corners 5.9, pnoise 4.5, lo 3.2, span 1.8, model_sweep 0.9, the divider fault's span runs 2.4 and the bank fault's model_sweep run 1.8. One oscillator run took about 60 to 70 seconds there. The same script took 21.4 minutes and 124 CPU-minutes on the machine that the earlier records were made on, before the model's benches, and the CPU-minutes scale with the machine, so we budget on the slower figure. The model bench (about 2.7 CPU-minutes a corner), model_sweep and the bank fault took about 11 of the 59 CPU-minutes here, which would bring the slower machine's 124 to about 148. `signoff run signoff/fine_array.toml` takes under a minute.
 
 ## Model
 
@@ -292,13 +299,14 @@ The project needs the sign-off command `signoff`, which is installed on the buil
 
 signoff/haltank.toml is of kind models and includes signoff/haltank.limits.toml, a copy of the locked limits that is never edited here. Its leaf cells are listed in [library], and the parents (fine_bank, haltank) are included by the decks. fine_array has its layout key there, so every bench simulates the extracted array. signoff/fine_array.toml, of kind analog, judges the drawn array alone.
 
-Still open, as signoff/pending lists: the Verilog-A model and its agreement row, the counter-based code search with its testbench and OpenROAD flow, the coarse hop's landing and the fine-only search after it, the datasheet, the planted faults of the model and the logic and the frequency settling.
+Still open, as signoff/pending lists: the counter-based code search with its testbench, its OpenROAD flow and its planted fault, the datasheet itself (doc/datasheet.rst), and the frequency settling.
 
 ## Building
 
 | command | what it does |
 |---|---|
-| `make` | synthesises the fine decoder, draws the fine array, compiles the model and runs `make datasheet` |
+| `make` | synthesises the fine decoder, draws the fine array, compiles the model and runs `make datasheet`; on a clean clone with an empty HOME it took 2.2 minutes and 15 CPU-minutes |
+| `make model` | compiles model/haltank_model.va with OpenVAF to build/haltank_model.osdi |
 | `make decoder` | Yosys synthesis of rtl/fine_decoder.sv to sg13g2 cells, written to build/fine_decoder.sp in the kit's port order by tools/spice_netlist.py |
 | `make logic` | the Icarus testbench tb/fine_decoder_tb.sv on the RTL and on the synthesised netlist |
 | `make results` | code sweeps and start-up at typ |
@@ -311,7 +319,7 @@ Still open, as signoff/pending lists: the Verilog-A model and its agreement row,
 | `make layout-png` | also redraws doc/fine_array.png |
 | `make test` | pytest, then `signoff run` on every configuration |
 
-The tools are the ones on the build machine: ngspice with the kit's OSDI models, Yosys with read_slang, Icarus Verilog, Magic and Netgen (through signoff), and KLayout's Python module in $PYTHON_EXE. The PDK is found under PDK_ROOT (default /opt/pdk). The Python packages (NumPy, pytest, matplotlib) are pinned in requirements.txt, which `make` and .ci/run install.
+The tools are the ones on the build machine: ngspice with the kit's OSDI models, OpenVAF, Yosys with read_slang, Icarus Verilog, Magic and Netgen (through signoff), and KLayout's Python module in $PYTHON_EXE. The PDK is found under PDK_ROOT (default /opt/pdk). The Python packages (NumPy, pytest, matplotlib) are pinned in requirements.txt, which `make` and .ci/run install.
 
 ## Documents
 
