@@ -97,12 +97,12 @@ settle-check: decoder layout model $(PACKAGES)
 # The hop from 63,110 to coarse 64 at typical, one long transient through signoff sim; writes
 # doc/hop_typ.csv and doc/hop_typ.png. The fine code after the hop is the model's landing
 # code from model_sweep's parameters at typical, unless HOP_FINE names one. HOP_STEP_ERROR
-# is the model bench's step error at typical, which widens the landing's limit.
+# overrides the model bench's step error at typical (tools/hop.py), which widens the landing's limit.
 HOP_FINE ?=
-HOP_STEP_ERROR ?= 0.0588
+HOP_STEP_ERROR ?=
 
 hop: decoder layout model $(PACKAGES)
-	$(PYTHON) tools/hop.py $(if $(HOP_FINE),--fine-after $(HOP_FINE)) --step-error $(HOP_STEP_ERROR)
+	$(PYTHON) tools/hop.py $(if $(HOP_FINE),--fine-after $(HOP_FINE)) $(if $(HOP_STEP_ERROR),--step-error $(HOP_STEP_ERROR))
 
 # CROSSED CORNERS
 # Short benches at the supply, temperature and passive crossings beyond the locked
