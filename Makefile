@@ -7,7 +7,7 @@ export TMPDIR := /tmp
 
 SEGMENTS := $(shell $(PYTHON) -c "print(','.join('t%d' % i for i in range(15)))")
 
-.PHONY: all decoder model logic layout layout-png results datasheet step-check settle-check hop crossed test clean
+.PHONY: all decoder model logic flow flow-png layout layout-png results datasheet step-check settle-check hop crossed test clean
 
 all: decoder layout model datasheet
 
@@ -59,6 +59,27 @@ logic: build/fine_decoder.json
 	@vvp -n build/logic/rtl.vvp > build/logic/rtl.log
 	@vvp -n build/logic/gates.vvp > build/logic/gates.log
 	@grep -h -E '^(failures|x_outputs) = [0-9]+$$' build/logic/rtl.log build/logic/gates.log
+
+# LOGIC FLOW
+# The code search and the fine decoder through ORFS at the slow and fast corners, into build/flow.
+# ORFS follows the RTL and the SDC itself. A change to the flow's own settings starts it afresh.
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_WORK := build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/haltank_logic/base
+FLOW_SETTINGS := flow/config.mk flow/make_tracks.tcl flow/fastroute.tcl
+
+$(FLOW_WORK)/settings.stamp: $(FLOW_SETTINGS)
+	rm -rf $(FLOW_WORK)
+	@mkdir -p $(FLOW_WORK)
+	touch $@
+
+flow: $(FLOW_WORK)/settings.stamp
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(FLOW_WORK)
+
+# A picture of the routed block from its GDS, through KLayout's Python module.
+flow-png: flow
+	@test -n "$(PYTHON_EXE)" || { echo "flow-png: PYTHON_EXE must name a Python with the klayout module" >&2; exit 1; }
+	$(PYTHON_EXE) tools/flow_png.py $(FLOW_RESULTS)/6_final.gds doc/haltank_logic.png
 
 # LAYOUT
 # The fine array from the kit's PCells and its inverter cell, through KLayout's Python module.

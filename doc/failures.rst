@@ -340,3 +340,24 @@ Model and its benches
   matrix entries that KLU cannot add, so its operating point and both
   transients aborted. The deck now switches to the sparse solver after every
   reset, because a reset restores the configuration's options.
+
+Logic flow
+----------
+
+- With OpenROAD on all eight threads of this machine, the first `make flow`
+  spent 22 s of wall time and some 140 CPU-seconds in each of its two global
+  placement steps, for 8.6 CPU-minutes in all against a budget of about 9.
+  global_placement alone on the floorplan of the 650 cells (an OpenROAD
+  script on 2_floorplan.odb, not kept) took 0.45 CPU-seconds on one thread,
+  1.0 on four and 130 on eight. The flow now runs on four threads
+  (NUM_CORES in flow/config.mk). `signoff sim signoff/haltank.toml flow
+  --corner typ` from an empty build/flow then took 2.5 minutes and 4.0
+  CPU-minutes, and routed the same database.
+- With CTS_BUF_DISTANCE at 100 um, the clock tree had no level between the
+  ref_clk root buffer and its 16 leaf buffers, so the root drove 16 against
+  the kit's fanout limit of 8 (6_finish.rpt). No row reads the fanout. At 50
+  um the tree gained a level and the violation went, at a cost of 0.03 ns of
+  setup slack at slow.
+- The first `signoff sim` of the flow bench gave no figure, because the
+  configuration loads build/haltank_model.osdi for every bench, a command
+  bench too. `make model` comes first.
