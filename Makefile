@@ -7,7 +7,7 @@ export TMPDIR := /tmp
 
 SEGMENTS := $(shell $(PYTHON) -c "print(','.join('t%d' % i for i in range(15)))")
 
-.PHONY: all decoder model logic layout layout-png results datasheet step-check settle-check hop crossed test clean
+.PHONY: all decoder model logic layout layout-png results datasheet datasheet-table step-check settle-check hop crossed test clean
 
 all: decoder layout model datasheet
 
@@ -81,6 +81,12 @@ results: decoder layout model $(PACKAGES)
 # transistor points from doc/sweep_typ.csv without rerunning them.
 datasheet: decoder layout model $(PACKAGES)
 	$(PYTHON) tools/datasheet.py
+
+# DATASHEET RESULTS
+# The results table of doc/datasheet.rst from the last whole signoff run of signoff/haltank.toml
+# (build/signoff/haltank/spec/values.csv); writes doc/datasheet_results.rst.
+datasheet-table:
+	$(PYTHON) tools/datasheet_table.py
 
 # TRANSIENT STEP
 # Every oscillator bench at typical with its maximum step halved; writes doc/step_check.csv.
