@@ -1,0 +1,611 @@
+haltank datasheet
+=================
+
+haltank is a free-running 2.4 GHz LC local oscillator, a hard IP on IHP
+SG13G2 with sg13_lv devices, for a crystal-free IEEE 802.15.4 receiver. It
+has no crystal and no PLL. A 7-bit coarse and a 7-bit fine capacitor code set
+its frequency, and the code search beside it finds both codes by counting the
+receiver's LO divider against a 2 MHz timing reference. Firmware then follows
+temperature drift by stepping the fine code while the LO runs.
+
+Block diagram
+-------------
+
+The code search (rtl/code_search.sv, hardened with the fine decoder as
+rtl/haltank_logic.sv) sits on the receiver's side and drives the code pins
+of the oscillator, cells/haltank.sp, drawn below it as in the README.
+
+::
+
+     ref_clk (2 MHz)   target[16:0]   start   fine_only   load, coarse_in, fine_in
+          |                 |           |         |              |
+     +----v-----------------v-----------v---------v--------------v----+
+     | code_search                                                    |--> busy, done, count[16:0]
+     | counts lo_div16 over 1024 ref_clk cycles, then sets coarse     |--> no_lo, above_range,
+     | and then fine, one bit a window                                |    below_range
+     +----^------------------------+--------------------+-------------+
+          |                        | coarse[6:0]        | fine[6:0]
+          | lo_div16               v                    v
+          |                  coarse0..coarse6     fine0..fine6 of haltank
+          |
+     receiver's divider by 16 <-- LO driver <-- lo_p, lo_n of haltank
+
+                iref   amp[2:0]  en
+                  |       |      |
+               +--v-------v------v--+
+       vdd ----|  tail (PMOS mirror)|
+               +----+-----------+---+
+               tail |           | pbias
+               +----v-----------v---+        +-----------+
+               | core (NMOS pair DC |--tp----| buffer p  |--> lo_p --> LO driver copy
+               | cross-coupled, PMOS|--tn----| buffer n  |--> lo_n --> LO driver copy
+               | gates AC-coupled)  |        +-----------+
+               +---------+----------+
+                         | tp/tn
+       +-----------+-----+----------+-------------------+---------+
+       | inductor  | coarse_bank    | fine_bank         | padding |
+       | 6 nH, Q=10| c[6:0], 127    | f[6:0], decoder,  | MIM     |
+       |           | MIM units      | divider, array    |         |
+       +-----------+----------------+-------------------+---------+
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.2 V nominal, 1.08 to 1.32 V
+   * - en
+     - in
+     - 1 runs the core and the buffers. 0 opens the tail's series switches
+       and powers the buffers down. The reference branch and the PMOS gate
+       bias stay on.
+   * - iref
+     - in
+     - 50 uA reference current, sunk from the tail's diode
+   * - amp0..amp2
+     - in
+     - tail current (4 + amp) x 100 uA, default code 4 (0.8 mA)
+   * - coarse0..coarse6
+     - in
+     - binary coarse code. A 1 switches capacitance in, so a higher code is a
+       lower frequency.
+   * - fine0..fine6
+     - in
+     - fine code. fine3..fine6 select 0 to 15 thermometer segments of 8
+       units, fine0..fine2 the binary units. A higher code is a lower
+       frequency.
+   * - lo_p, lo_n
+     - out
+     - buffered LO, rail to rail into the LO driver input
+
+Codes may change while the LO runs. The inductor is a lumped 6 nH
+differential model outside the drawn IP.
+
+Operating range
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Parameter
+     - Range
+     - Note
+   * - supply vdd
+     - 1.08 to 1.32 V
+     - 1.2 V at typ
+   * - temperature
+     - 0 to 70 C
+     -
+   * - iref
+     - 50 uA
+     - sunk from the iref pin
+   * - amplitude code amp[2:0]
+     - 0 to 7
+     - default 4 (0.8 mA). Every figure here is at code 4.
+   * - coarse, fine
+     - 0 to 127 each
+     -
+
+signoff runs every row at three corners, each tying process, supply,
+temperature and passives together:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd
+     - Temperature
+     - MIM, resistor and HBT corner
+   * - typ
+     - tt
+     - 1.2 V
+     - 27 C (0 and 70 C where a row has both)
+     - typical
+   * - slow
+     - ss
+     - 1.08 V
+     - 0 C (0 and 70 C where a row has both)
+     - wcs
+   * - fast
+     - ff
+     - 1.32 V
+     - 70 C (0 and 70 C where a row has both)
+     - bcs
+
+The crossings that these corners leave out (ss at 1.32 V, ff at 1.08 V, sf
+and fs at both ends, the passives against the transistors) were run once
+outside CI by ``make crossed``, and every row held there
+(doc/crossed_corners.rst).
+
+Results
+-------
+
+The table is generated from signoff's record of one whole
+``signoff run signoff/haltank.toml``, and its first line names that run. Each
+figure is the worst over the row's conditions at that corner, and over its
+20 fixed-seed mismatch samples where the row has them. n/a marks a corner
+at which the row is not judged, because the specification sets it at typ
+only (power, the whole circuit's first proof, the logic and flow rows, the
+project's model rows). The flow rows' figure is the worse of the routed
+logic's slow and fast Liberty corners. The last column says what each
+figure is read from:
+
+- extracted: the whole circuit or the bank, with the fine array as its
+  extracted netlist (capacitance only) and every other block as a schematic
+  with junction areas and estimated wire loads. signoff itself reports these
+  runs as on the schematic.
+- schematic: no drawn block in the circuit.
+- model: the Verilog-A model of model/haltank_model.va, with its parameters
+  from bank runs at the same corner. model and extracted compares the two.
+- RTL and gates: the Icarus testbench on the RTL and on the synthesised
+  netlist.
+- routed, slow and fast Liberty: the routed logic, timed with the kit's
+  slow and fast Liberty.
+
+.. include:: datasheet_results.rst
+
+The stretch rows gate nothing. The drift row is missed (see Tracking).
+
+Frequency and start-up at typ
+-----------------------------
+
+.. figure:: model_typ.png
+
+   The model over the coarse range at fine 64 and over the fine range at
+   coarse 0, 64 and 127, with the transistor points of doc/sweep_typ.csv.
+   ``make datasheet``, typ, model with its parameters from bank runs on the
+   extracted fine array. Transistor points from ``make results``, typ,
+   extracted.
+
+On transistors the coarse range runs from 2.6594 GHz at code 0 to
+2.2366 GHz at 127 (fine 64), and the fine range at coarse 64 from 2.4265 to
+2.4177 GHz, 74.8 kHz a code at the low end and 64.1 kHz at the high end
+(``make results``, typ, extracted).
+
+.. figure:: model_dnl_typ.png
+
+   Fine steps at coarse 64 in the sweep's mean LSB, without mismatch and for
+   20 fixed-seed mismatch samples. ``make datasheet``, typ, model on the
+   extracted fine array.
+
+Over the 20 samples the steps lie between 0.767 and 1.256 LSB, both at
+rollovers, and without mismatch between 0.924 and 1.084 LSB.
+
+.. figure:: startup_typ.png
+
+   Start-up with every cap on (codes 127,127), en raised at 1 ns from a 1 mV
+   imbalance, at 0 and 70 C. ``make results``, typ, extracted. The swing
+   reaches 0.5 Vpp after 3.2 ns at 0 C and 3.7 ns at 70 C.
+
+.. figure:: fine_array.png
+
+   The drawn fine array, 34.7 by 53.3 um, from layout/fine_array.py
+   (``make layout-png``). It passes the kit's DRC deck and LVS against
+   cells/fine_array.sp in ``signoff run signoff/fine_array.toml``.
+
+Enable, disable and the coarse hop
+----------------------------------
+
+After enable at codes 64,64 the frequency comes within 40 ppm of its final
+value (the mean of a 120 ns run's last 40 cycles) as below. Enable lifts the
+tank's common mode by about 0.4 V, the coupling capacitors carry it to the
+PMOS gates, and their 22 kohm bias recovers with a time constant near 13 ns.
+From ``make settle-check`` (doc/settle_check.csv), extracted, 120 ns runs at a
+1.5 ps step. The record was made before the coarse bank's ground devices
+grew with the bit, and was not run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Within 1000 ppm
+     - Within 40 ppm
+     - Movement between 80 to 100 ns and 100 to 121 ns
+   * - typ, 27 C
+     - 25.5 ns
+     - 64.7 ns
+     - -7.6 ppm
+   * - slow, 0 C
+     - 46.3 ns
+     - 95.3 ns
+     - -80 ppm
+   * - fast, 70 C
+     - 15.7 ns
+     - 59.4 ns
+     - +3.3 ppm
+
+At slow the frequency is still moving at the end of the run, so 95.3 ns is
+not a final figure. A search started a few microseconds after enable does
+not see this settling.
+
+With en low the IP draws the current below at its operating point. It is the
+reference branch, the PMOS gate replica, the bias dividers and the coarse
+bank's rest follower, and it comes from the lo bench of the signoff run
+recorded in the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Current with en low
+   * - typ
+     - 136 uA
+   * - slow
+     - 121 uA
+   * - fast
+     - 164 uA
+
+A coarse hop flips all seven coarse bits at 63 to 64. The hop bench starts
+the oscillator settled at 63,110, steps every code pin at 6 ns with a 50 ps
+edge to 64 and the model's landing code (fine 60), and runs to 66 ns. From
+``make hop``, that is
+``signoff sim signoff/haltank.toml hop --corner typ --at fine_after=60``,
+typ, extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - frequency before, 3 to 6 ns
+     - 2.422030 GHz
+     -
+   * - frequency after, last 40 cycles
+     - 2.422070 GHz
+     -
+   * - landing
+     - +0.55 fine steps (+17 ppm)
+     - within 4.94 steps
+   * - largest excursion, 4-cycle mean
+     - +1.90 % at 0.77 ns after the hop
+     -
+   * - from the hop until f holds within 40 ppm
+     - 4.9 ns
+     -
+   * - largest half-period change between neighbours
+     - 6.38 %, over 314 half-cycles
+     - at most 10 %
+   * - off plates of bits 0 to 5 within 10 mV of 0.760 V
+     - 27.2 to 27.6 ns after the hop
+     -
+   * - highest off plate after the hop
+     - 1.068 V
+     - at most 1.5 V
+
+.. figure:: hop_typ.png
+
+   The coarse hop 63,110 to 64,60 at typ. ``make hop``, extracted.
+
+The LO keeps running through the hop with no missing or runt half-cycle. A
+fine step here is the model's own at the landing code, 73.4 kHz.
+
+Code search
+-----------
+
+code_search counts lo_div16 over a window of 1024 reference cycles and
+compares the count with target. It sets the codes by successive
+approximation, coarse first with fine held at 64, then fine at the coarse
+code found. In each window the bit under test is set, and it is cleared
+again if the count is below target, because a higher code is a lower
+frequency. The search therefore ends at the highest code whose count is
+not below target. If fine ends below 32 or above 95, the search moves
+coarse by one, so that fine comes back towards the middle, and searches fine
+again, at most twice. Tracking then has room both ways. A last window at the codes found gives
+count and the range bits. In fine-only mode coarse is kept, fine is searched
+from 64, and there is no re-centring.
+
+Interface
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 7 8 67
+
+   * - Port
+     - Dir
+     - Width
+     - Function
+   * - ref_clk
+     - in
+     - 1
+     - timing reference, 2 MHz
+   * - rst_n
+     - in
+     - 1
+     - asynchronous reset, active low, released through a two-stage
+       synchroniser in each clock domain. Codes reset to 64,64.
+   * - lo_div16
+     - in
+     - 1
+     - LO divided by 16 from the receiver's divider, up to 171 MHz
+   * - start
+     - in
+     - 1
+     - a rising edge starts a search when idle, and is ignored while busy
+   * - fine_only
+     - in
+     - 1
+     - 1 searches fine alone at the kept coarse code. Read at start.
+   * - target
+     - in
+     - 17
+     - the wanted count of lo_div16 periods in one window, f_LO / 16 x
+       window. Held for the whole search.
+   * - load
+     - in
+     - 1
+     - when idle, loads coarse_in and fine_in into the codes. start takes
+       priority in the same cycle.
+   * - coarse_in, fine_in
+     - in
+     - 7 each
+     - codes for load
+   * - coarse, fine
+     - out
+     - 7 each
+     - the codes, to the oscillator's pins
+   * - busy
+     - out
+     - 1
+     - a search runs
+   * - done
+     - out
+     - 1
+     - set at the end of every search, cleared by the next start
+   * - no_lo
+     - out
+     - 1
+     - a window counted below half of the count at 2.2 GHz, or the LO did
+       not answer. The search stops there.
+   * - above_range
+     - out
+     - 1
+     - target above the range. Codes 0,0 (fine-only: fine 0 at the kept
+       coarse) are still too slow.
+   * - below_range
+     - out
+     - 1
+     - target below the range. Codes 127,127 (fine-only: fine 127) are
+       still too fast.
+   * - count
+     - out
+     - 17
+     - the last window's count
+
+Inputs other than the clocks and reset are synchronous to ref_clk. A higher
+code is more capacitance, so a lower frequency. rtl/haltank_logic.sv, the
+hardened top of the logic, adds the fine decoder and puts out segment[14:0],
+the thermometer code of fine[6:3] (segment i is on when fine[6:3] > i),
+beside the binary codes.
+
+The module's parameters and the threshold derived from them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - WINDOW
+     - 1024
+     - reference cycles a count window
+   * - SETTLE
+     - 1
+     - reference cycles from a code change to the window (500 ns)
+   * - ACK_TIMEOUT
+     - 8
+     - reference cycles that the LO counter has to answer after a window
+   * - REF_HZ
+     - 2.0e6
+     - reference frequency, used for the no_lo threshold
+   * - NO_LO_COUNT (local)
+     - 35200
+     - half of the count at 2.2 GHz
+
+Timing
+~~~~~~
+
+At 2 MHz a window is 512 us, so one count is 16 / 512 us = 31.25 kHz of LO
+(12.8 ppm at 2.44 GHz), about half a fine step. The target for an LO
+frequency f is f / 16 x 512 us, for example 78080 at 2.44 GHz. The window
+crosses into the lo_div16 domain through two stages and the counter's answer
+comes back through two, so a window takes 1029 reference cycles (514.5 us):
+1 to settle, 1024 counting, about 3 to read the count once the counter has
+stopped, and 1 to decide.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Search
+     - Windows
+     - Time at 2 MHz
+   * - full, no re-centring
+     - 7 coarse, 7 fine, 1 final (15)
+     - 7.7 ms
+   * - full, one re-centring
+     - 22
+     - 11.3 ms
+   * - full, two re-centrings
+     - 29
+     - 14.9 ms
+   * - fine-only
+     - 7 fine, 1 final (8)
+     - 4.1 ms
+
+A search that meets no_lo ends at that window with done set and the codes
+where it stopped.
+
+Firmware sequence
+~~~~~~~~~~~~~~~~~
+
+1. Hold rst_n low, then release it with ref_clk running. Raise en, and give
+   the LO a few microseconds before the first search.
+2. Set target for the channel and fine_only to 0, and raise start.
+3. Wait for done, then read the status. no_lo means that the LO or the
+   divider is not running (check en and the divider, then search again).
+   above_range or below_range means that the channel is outside the
+   oscillator's range at this temperature and corner.
+4. With no status bit set, the codes are in place and fine lies in 32 to 95
+   (except at coarse 0 or 127). count - target gives the residual error in
+   counts of 31.25 kHz.
+5. Keep target constant while busy, and never start a search while the
+   receiver needs the LO, because the codes move through the whole range
+   during a search.
+
+Tracking
+--------
+
+At fixed codes the frequency rises with temperature (2.4146 GHz at 0 C and
+2.4290 GHz at 70 C at typ, 64,64), so a warming die needs a higher fine
+code. The drift row, at coarse 64 and fine 64 from ``signoff run`` (stretch,
+extracted), reads 84.7 ppm/C at typ, 48.8 at slow and 111.4 at fast, against
+a 40 ppm/C goal that it misses. It was not measured at other codes.
+
+Between searches firmware follows the drift with load, one fine code at a
+time, with coarse_in at the present coarse code. A fine step is 26 to
+32 ppm, so the drift takes one step about every 0.3 C at typ and fast and
+0.5 C at slow. The search leaves
+fine anywhere in 32 to 95, so only 32 codes are sure to remain in the
+drift's direction. The table gives how far the LO moves over the whole 0 to
+70 C and how far the temperature can move before a coarse hop is needed,
+with 32 codes times the mean track step over the drift. Steps are the
+track row's mean over the fine range at coarse 64 (extracted), and ppm are
+of 2.44 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Track step
+     - 32 codes
+     - Drift
+     - LO move, 0 to 70 C
+     - Span with no hop
+   * - typ
+     - 69.13 kHz
+     - 2.21 MHz, 907 ppm
+     - 84.7 ppm/C (3.0 codes/C)
+     - 5930 ppm, 14.5 MHz, 209 codes
+     - 10.7 C
+   * - slow
+     - 62.71 kHz
+     - 2.01 MHz, 822 ppm
+     - 48.8 ppm/C (1.9 codes/C)
+     - 3420 ppm, 8.3 MHz, 133 codes
+     - 16.9 C
+   * - fast
+     - 77.20 kHz
+     - 2.47 MHz, 1012 ppm
+     - 111.4 ppm/C (3.5 codes/C)
+     - 7800 ppm, 19.0 MHz, 246 codes
+     - 9.1 C
+
+The whole temperature range moves the LO by more than the fine range (127
+codes) at typ and fast, so tracking over 0 to 70 C takes several coarse
+hops. One coarse step is worth about 50 fine codes at coarse 64 (the hop
+record moved fine from 110 to 60).
+
+When fine reaches an end in the drift's direction (127 on a warming die, 0
+on a cooling one), firmware hops:
+
+1. Load coarse plus one on a warming die, or minus one on a cooling one,
+   with fine_in at the landing code (about 50 codes back from the end at
+   coarse 64, or the model's landing code). In the hop record (63 to 64 at
+   typ) the LO kept running, landed 0.55 fine steps from where it started
+   and held 40 ppm 4.9 ns later.
+2. Start a fine-only search with the channel's target. It keeps coarse and
+   searches fine from 64, 8 windows or 4.1 ms.
+3. If above_range is set, fine 0 is still too slow at this coarse code, so
+   load coarse minus one and search fine-only again. If below_range is set,
+   fine 127 is still too fast, so load coarse plus one and search again. At
+   coarse 0 or 127 with a range bit set the channel is out of range, and a
+   full search decides.
+4. With no status bit set, tracking goes on from the new fine code.
+
+The model
+---------
+
+model/haltank_model.va is a resonator with the inductor's series branch, a
+linear tank capacitance (c_fixed plus the two banks' capacitance at the
+code) and a saturating negative conductance, -i_max tanh(v / v_k).
+tools/model.py takes every parameter from .ac and operating-point runs at
+the bench's own corner and fits nothing to a transient. The model therefore
+leaves out:
+
+- noise of every kind. The phase noise row is a Leeson estimate on the
+  transistors.
+- supply and bias dynamics. i_max and v_k are fixed at the operating point,
+  and en, iref, amp and start-up are not modelled.
+- the common mode and the coarse plates. The model has one differential
+  port, so the off plates' pumping after enable or a hop, and the hop's
+  1.9 % excursion, are not in it.
+- the running core's large-signal capacitance. The frequency comes from the
+  linear tank with the inductor's pull (and the few hundred ppm of the
+  limiting's harmonics), so the model reads high.
+- temperature inside the model, except through the inductor's series R
+  (tc1 3.9e-3). The other parameters are taken at the corner's own
+  temperature, but at the operating point, where the core changes by only
+  2.6 fF from 0 to 70 C. The running core's drift, which sets the measured
+  drift, is therefore absent.
+- the buffers and the LO outputs, and the power.
+- code changes in time. A code is an instance parameter, set for each run.
+
+Its measured errors are below. The step error is the model's mean track
+step at coarse 64 against the transistors', row model_step (model bench,
+model and extracted). The frequency errors along the coarse range are from
+doc/model_typ.png (``make datasheet`` against ``make results``, typ, fine 64).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - step error at coarse 64
+     - 5.88 %
+     - 4.30 %
+     - 5.19 %
+   * - frequency error at 64,0
+     - +0.72 %
+     - +0.22 %
+     - +0.84 %
+   * - frequency error at coarse 0, 64 and 127 (fine 64)
+     - +1.73, +0.71, +0.18 %
+     - not run
+     - not run
+
+The model's step is high because the fine bank's small-signal full scale is
+3.6 % above what the running oscillator shows, and its frequency is high
+because the running core carries about 11 fF that the operating point does
+not (710.1 fF against 699.3 fF at 64,0, typ).
