@@ -85,8 +85,8 @@ Pins
      - out
      - buffered LO, rail to rail into the LO driver input
 
-Codes may change while the LO runs. The inductor is a lumped 6 nH
-differential model outside the drawn IP.
+Codes may change while the LO runs. The 6 nH inductor is a lumped model with
+Q = 10 at 2.4 GHz and stays outside the drawn IP.
 
 Operating range
 ---------------
@@ -249,20 +249,21 @@ not see this settling.
 
 With en low the IP draws the current below at its operating point. It is the
 reference branch, the PMOS gate replica, the bias dividers and the coarse
-bank's rest follower, and it comes from the lo bench of the signoff run
-recorded in the README.
+bank's rest follower. Each figure is disabled_ua of one
+``signoff sim signoff/haltank.toml lo --corner C`` on the present design,
+extracted, and matches the signoff run recorded in the README.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Current with en low
-   * - typ
-     - 136 uA
-   * - slow
-     - 121 uA
-   * - fast
-     - 164 uA
+   * - typ, 1.2 V, 27 C
+     - 136.2 uA
+   * - slow, 1.08 V, 0 C
+     - 120.5 uA
+   * - fast, 1.32 V, 70 C
+     - 163.7 uA
 
 A coarse hop flips all seven coarse bits at 63 to 64. The hop bench starts
 the oscillator settled at 63,110, steps every code pin at 6 ns with a 50 ps
@@ -319,9 +320,9 @@ code found. In each window the bit under test is set, and it is cleared
 again if the count is below target, because a higher code is a lower
 frequency. The search therefore ends at the highest code whose count is
 not below target. If fine ends below 32 or above 95, the search moves
-coarse by one, so that fine comes back towards the middle, and searches fine
-again, at most twice. Tracking then has room both ways. A last window at the codes found gives
-count and the range bits. In fine-only mode coarse is kept, fine is searched
+coarse by one, so that fine comes back towards the middle, and searches
+fine again, at most twice. Tracking then has room both ways. A last window
+at the codes found gives count and the range bits. In fine-only mode coarse is kept, fine is searched
 from 64, and there is no re-centring.
 
 Interface
@@ -485,18 +486,44 @@ Firmware sequence
 Tracking
 --------
 
-At fixed codes the frequency rises with temperature (2.4146 GHz at 0 C and
-2.4290 GHz at 70 C at typ, 64,64), so a warming die needs a higher fine
-code. The drift row, at coarse 64 and fine 64 from ``signoff run`` (stretch,
-extracted), reads 84.7 ppm/C at typ, 48.8 at slow and 111.4 at fast, against
-a 40 ppm/C goal that it misses. It was not measured at other codes.
+At fixed codes the frequency rises with temperature at every corner, so a
+warming die needs a higher fine code. The drift row, at coarse 64 and fine
+64 from ``signoff run`` (stretch, extracted), reads 84.7 ppm/C at typ, 48.8
+at slow and 111.4 at fast, against a 40 ppm/C goal that it misses. The
+drift bench runs the corner's process and supply at 0 and at 70 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0 C
+     - 70 C
+     - Drift
+   * - typ
+     - 2.4146 GHz
+     - 2.4290 GHz
+     - +84.7 ppm/C
+   * - slow
+     - 2.3655 GHz
+     - 2.3735 GHz
+     - +48.8 ppm/C
+   * - fast
+     - 2.4716 GHz
+     - 2.4910 GHz
+     - +111.4 ppm/C
+
+The typ line is the signoff run's. The slow and fast lines are
+``signoff sim signoff/haltank.toml drift --corner C`` on the present design,
+extracted, which gave the signoff run's drift to the digit shown. The drift
+was not measured at other codes.
 
 Between searches firmware follows the drift with load, one fine code at a
-time, with coarse_in at the present coarse code. A fine step is 26 to
-32 ppm, so the drift takes one step about every 0.3 C at typ and fast and
-0.5 C at slow. The search leaves
-fine anywhere in 32 to 95, so only 32 codes are sure to remain in the
-drift's direction. The table gives how far the LO moves over the whole 0 to
+time, with coarse_in at the present coarse code. The error can come from
+the receiver's own frequency offset, or from the count of a fine-only
+search when the LO is free. A fine step is 26 to 32 ppm, so the drift takes
+one step about every 0.3 C at typ and fast and 0.5 C at slow. The search
+leaves fine anywhere in 32 to 95, so only 32 codes are sure to remain in
+the drift's direction. The table gives how far the LO moves over the whole 0 to
 70 C and how far the temperature can move before a coarse hop is needed,
 with 32 codes times the mean track step over the drift. Steps are the
 track row's mean over the fine range at coarse 64 (extracted), and ppm are
@@ -531,7 +558,7 @@ of 2.44 GHz.
      - 9.1 C
 
 The whole temperature range moves the LO by more than the fine range (127
-codes) at typ and fast, so tracking over 0 to 70 C takes several coarse
+codes) at every corner, so tracking over 0 to 70 C takes several coarse
 hops. One coarse step is worth about 50 fine codes at coarse 64 (the hop
 record moved fine from 110 to 60).
 
@@ -543,8 +570,9 @@ on a cooling one), firmware hops:
    coarse 64, or the model's landing code). In the hop record (63 to 64 at
    typ) the LO kept running, landed 0.55 fine steps from where it started
    and held 40 ppm 4.9 ns later.
-2. Start a fine-only search with the channel's target. It keeps coarse and
-   searches fine from 64, 8 windows or 4.1 ms.
+2. Start a fine-only search with the channel's target when the LO is free.
+   It keeps coarse and searches fine from 64, 8 windows or 4.1 ms, and the
+   LO moves over the fine range meanwhile.
 3. If above_range is set, fine 0 is still too slow at this coarse code, so
    load coarse minus one and search fine-only again. If below_range is set,
    fine 127 is still too fast, so load coarse plus one and search again. At
