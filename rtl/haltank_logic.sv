@@ -1,5 +1,7 @@
 // The code search with the fine decoder on its fine code, as hardened beside the oscillator.
-module haltank_logic (
+module haltank_logic #(
+    parameter int WINDOW = 1024         // reference cycles a count window
+) (
     input  logic        ref_clk,
     input  logic        rst_n,
     input  logic        lo_div16,
@@ -20,7 +22,7 @@ module haltank_logic (
     output logic [16:0] count
 );
 
-    code_search search (.*);
+    code_search #(.WINDOW(WINDOW)) search (.*);
 
     fine_decoder decoder (.code(fine[6:3]), .segment(segment));
 
