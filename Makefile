@@ -7,7 +7,7 @@ export TMPDIR := /tmp
 
 SEGMENTS := $(shell $(PYTHON) -c "print(','.join('t%d' % i for i in range(15)))")
 
-.PHONY: all decoder model logic layout layout-png results datasheet step-check settle-check hop crossed test clean
+.PHONY: all decoder model logic lo-table layout layout-png results datasheet step-check settle-check hop crossed test clean
 
 all: decoder layout model datasheet
 
@@ -47,18 +47,63 @@ $(MODEL): model/haltank_model.va
 	openvaf $< -o $@
 
 # LOGIC
-# The testbench runs on the RTL and on the synthesised netlist of kit cells.
-# Icarus cannot read the kit models' specify blocks, so they are left out.
+# Each testbench runs on the RTL and on the synthesised netlist of kit cells, all side by side.
+# Icarus cannot read the kit models' specify blocks, so they are left out. The search's netlist
+# counts over a window of 64 reference cycles to keep the gate-level run short, and its bench
+# takes its tolerances from the window. The RTL bench runs in three parts.
 CELL_VERILOG := $(KIT)/verilog/sg13g2_stdcell.v $(KIT)/verilog/sg13g2_udp.v
+LOGIC_RTL := rtl/code_search.sv rtl/fine_decoder.sv rtl/haltank_logic.sv
+GATE_WINDOW := 64
+LOGIC := build/logic
+LOGIC_RUNS := decoder_rtl decoder_gates search_rtl_1 search_rtl_2 search_rtl_3 search_gates
 
-logic: build/fine_decoder.json
-	@mkdir -p build/logic
-	@iverilog -g2012 -o build/logic/rtl.vvp tb/fine_decoder_tb.sv rtl/fine_decoder.sv
-	@iverilog -g2012 -gno-specify -o build/logic/gates.vvp tb/fine_decoder_tb.sv \
-	  build/fine_decoder_syn.v $(CELL_VERILOG) 2> build/logic/gates.compile.log
-	@vvp -n build/logic/rtl.vvp > build/logic/rtl.log
-	@vvp -n build/logic/gates.vvp > build/logic/gates.log
-	@grep -h -E '^(failures|x_outputs) = [0-9]+$$' build/logic/rtl.log build/logic/gates.log
+build/haltank_logic_syn.v: $(LOGIC_RTL)
+	@mkdir -p build
+	yosys -q -l build/haltank_logic.synth.log -p "read_slang -G WINDOW=$(GATE_WINDOW) $(LOGIC_RTL) --top haltank_logic; \
+	  synth -top haltank_logic -flatten; dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean -purge; \
+	  insbuf -buf sg13g2_buf_1 A X; tee -q -o build/haltank_logic.stat stat -liberty $(LIBERTY); write_verilog -noattr $@"
+
+$(LOGIC)/decoder_rtl.vvp: tb/fine_decoder_tb.sv rtl/fine_decoder.sv
+	@mkdir -p $(LOGIC)
+	iverilog -g2012 -o $@ $^
+
+$(LOGIC)/decoder_gates.vvp: tb/fine_decoder_tb.sv build/fine_decoder.json
+	@mkdir -p $(LOGIC)
+	iverilog -g2012 -gno-specify -o $@ $< build/fine_decoder_syn.v $(CELL_VERILOG) \
+	  2> $(LOGIC)/decoder_gates.compile.log || { cat $(LOGIC)/decoder_gates.compile.log >&2; exit 1; }
+
+$(LOGIC)/search_rtl.vvp: tb/code_search_tb.sv tb/lo_table.svh $(LOGIC_RTL)
+	@mkdir -p $(LOGIC)
+	iverilog -g2012 -Itb -o $@ $< $(LOGIC_RTL)
+
+$(LOGIC)/search_gates.vvp: tb/code_search_tb.sv tb/lo_table.svh build/haltank_logic_syn.v
+	@mkdir -p $(LOGIC)
+	iverilog -g2012 -gno-specify -DGATES -DWINDOW=$(GATE_WINDOW) -Itb -o $@ $< build/haltank_logic_syn.v $(CELL_VERILOG) \
+	  2> $(LOGIC)/search_gates.compile.log || { cat $(LOGIC)/search_gates.compile.log >&2; exit 1; }
+
+# A run that exits with an error or leaves out either figure fails the target.
+logic: $(addprefix $(LOGIC)/,decoder_rtl.vvp decoder_gates.vvp search_rtl.vvp search_gates.vvp)
+	@cd $(LOGIC) && rm -f $(addsuffix .log,$(LOGIC_RUNS)); pids=; \
+	for run in $(LOGIC_RUNS); do \
+	  case $$run in search_rtl_*) image=search_rtl; part=+part=$${run##*_};; *) image=$$run; part=;; esac; \
+	  vvp -n $$image.vvp $$part > $$run.log 2> $$run.err & pids="$$pids $$!"; \
+	done; \
+	status=0; set -- $(LOGIC_RUNS); \
+	for pid in $$pids; do \
+	  wait $$pid || { echo "logic: $$1 exited with an error ($(LOGIC)/$$1.err)" >&2; status=1; }; \
+	  for figure in failures x_outputs; do \
+	    grep -q -E "^$$figure = [0-9]+$$" $$1.log || { echo "logic: no $$figure in $(LOGIC)/$$1.log" >&2; status=1; }; \
+	  done; \
+	  sed -n "s/^FAIL /$$1: FAIL /p" $$1.log; \
+	  grep -E '^(failures|x_outputs) = [0-9]+$$' $$1.log; \
+	  shift; \
+	done; \
+	exit $$status
+
+# LO TABLE
+# The search bench's tank from model_sweep at typical (about a minute); the table is committed.
+lo-table: decoder layout model $(PACKAGES)
+	$(PYTHON) tools/lo_table.py
 
 # LAYOUT
 # The fine array from the kit's PCells and its inverter cell, through KLayout's Python module.
