@@ -299,7 +299,7 @@ The project needs the sign-off command `signoff`, which is installed on the buil
 
 signoff/haltank.toml is of kind models and includes signoff/haltank.limits.toml, a copy of the locked limits that is never edited here. Its leaf cells are listed in [library], and the parents (fine_bank, haltank) are included by the decks. fine_array has its layout key there, so every bench simulates the extracted array. signoff/fine_array.toml, of kind analog, judges the drawn array alone.
 
-Still open, as signoff/pending lists: the counter-based code search with its testbench, its OpenROAD flow and its planted fault, the datasheet itself (doc/datasheet.rst), and the frequency settling.
+Still open, as signoff/pending lists: the code search's OpenROAD flow, the datasheet itself (doc/datasheet.rst), and the frequency settling.
 
 ## Building
 
@@ -308,7 +308,8 @@ Still open, as signoff/pending lists: the counter-based code search with its tes
 | `make` | synthesises the fine decoder, draws the fine array, compiles the model and runs `make datasheet`; on a clean clone with an empty HOME it took 2.2 minutes and 15 CPU-minutes |
 | `make model` | compiles model/haltank_model.va with OpenVAF to build/haltank_model.osdi |
 | `make decoder` | Yosys synthesis of rtl/fine_decoder.sv to sg13g2 cells, written to build/fine_decoder.sp in the kit's port order by tools/spice_netlist.py |
-| `make logic` | the Icarus testbench tb/fine_decoder_tb.sv on the RTL and on the synthesised netlist |
+| `make logic` | the Icarus testbenches of the fine decoder (tb/fine_decoder_tb.sv) and of the code search (tb/code_search_tb.sv), each on the RTL and on the synthesised netlist, side by side |
+| `make lo-table` | reruns model_sweep at typ and rewrites tb/lo_table.svh, the code search bench's tank, from its parameters |
 | `make results` | code sweeps and start-up at typ |
 | `make datasheet` | the model's code sweeps and its fine steps over 20 mismatch samples at typ; writes doc/model_sweep_typ.csv, doc/model_dnl_typ.csv and two plots |
 | `make step-check` | step-halving record of every oscillator bench |
