@@ -8,11 +8,11 @@ either fixed in the architecture or left with a reason, and the last column
 names the row, bench or test that covers it. A second reading of the
 architecture added case S1. Once the first cut had landed, the plan for the
 corners, the drawn array and the model was read again against the landed
-netlists and measured run times, which added cases L1 to L5 (case L2
-concerns the code search, which is not built yet). Before the model and the
-coarse hop were built, the remaining work was read once more with the landed
-records. Of that reading, case M1 concerns this work, and the others concern
-the code search and the core's bias, which are not built yet.
+netlists and measured run times, which added cases L1 to L5. Before the
+model, the coarse hop and the code search were built, the remaining work was
+read once more with the landed records, which added cases M1 to M5. Cases M3
+to M5 concern the core's bias, which is not changed yet, and are not listed
+here.
 
 .. list-table::
    :header-rows: 1
@@ -47,8 +47,9 @@ the code search and the core's bias, which are not built yet.
      - Codes may change while the LO runs. The search ends with fine inside
        32 to 95 and has a fine-only mode. A hop changes coarse by one and
        reruns the fine-only search.
-     - Code search bench case of a hop, and a transistor run of the 63 to 64
-       hop. Both are not built yet and are listed in signoff/pending.
+     - The hop case of tb/code_search_tb.sv (load 63,110, then 64 with a
+       fine-only search, landing within one fine step on the RTL), and
+       ``make hop``, the 63 to 64 hop on transistors (doc/hop_typ.csv).
    * - R4
      - serious
      - With no LO count or a target out of range, the search clears every
@@ -56,9 +57,13 @@ the code search and the core's bias, which are not built yet.
      - done always rises, with status bits for a missing LO and for targets
        above and below the range. Each window starts 20 ns after a code
        change.
-     - Code search bench cases (held zero count, both out-of-range targets,
-       reset mid-window, start while busy). Not built yet, listed in
-       signoff/pending.
+     - tb/code_search_tb.sv on the RTL and on the netlist, through
+       ``make logic`` and the rows logic_bench and logic_reset: an LO held
+       from reset and one stopped mid-window (no_lo), a 1 GHz LO (no_lo),
+       targets above and below the range (codes 0,0 and 127,127 with their
+       range bit), reset in the second window, and a second start and a
+       load while busy. The RTL run also checks that every window opens at
+       least 20 ns after a code change.
    * - R5
      - serious
      - At the fast corner with all caps on, the MIM share of the tank is near
@@ -132,8 +137,11 @@ the code search and the core's bias, which are not built yet.
      - In fine-only mode the range bits are set when fine 0 is still too slow
        or fine 127 still too fast at the kept coarse code, so firmware hops
        coarse again.
-     - Two code search bench cases. The search is not built yet, so the rule
-       stands in its description in signoff/pending.
+     - Two cases of tb/code_search_tb.sv at coarse 64: a fine-only target
+       above fine 0 ends at 64,0 with above_range, and one below fine 127
+       ends at 64,127 with below_range, on the RTL and the netlist. The
+       planted fault range_bits_coarse_only sets the range bits only at the
+       coarse ends, and logic_bench catches it through these two cases.
    * - L1
      - serious
      - CI time. The first cut's whole run took 112 CPU-minutes, and the
@@ -146,6 +154,23 @@ the code search and the core's bias, which are not built yet.
        LVS). .ci/run on a clean clone took 124 CPU-minutes and 21.4 minutes
        on 8 cores, under the 150 CPU-minutes.
      - CPU-minutes and wall time of the whole run, recorded in the README.
+   * - L2
+     - serious
+     - Code search bench. One fine step moves the half-period of LO/16 by
+       about 0.095 ps, so a behavioural LO with delays rounded to 1 ps lumps
+       some ten codes together, and the fine search and S1 cannot be checked
+       finer than plus or minus five codes. The window that resolves half a
+       step was never stated.
+     - The bench places the LO's edges at absolute times kept in real
+       arithmetic, with a 1 fs time precision, and its tank follows the
+       model's equation with the model's typical parameters
+       (tb/lo_table.svh, from model_sweep at typ by ``make lo-table``). The
+       window is 1024 cycles of a 2 MHz reference, 512 us or 31.25 kHz of
+       LO a count, and a full search takes 7.7 to 14.9 ms
+       (doc/datasheet.rst).
+     - The band cases of tb/code_search_tb.sv (2.40 to 2.48 GHz and both
+       coarse ends), each within one fine step of the target's code on the
+       RTL, with the S1 and hop cases.
    * - L3
      - serious
      - Coarse hop on transistors. The hop from 63 to 64 moves fine by about
@@ -202,3 +227,15 @@ the code search and the core's bias, which are not built yet.
        the model bench, model_sweep and the bank fault about 11 of them.
      - Wall time and CPU-minutes of the whole run, and each bench's time
        from its run folders, in the README.
+   * - M2
+     - serious
+     - Tracking at the present bias. The search leaves fine anywhere in 32
+       to 95, and the drift at fixed codes is 48.8 to 111.4 ppm/C, 1.9 to
+       3.5 fine codes a degree, so fine runs out in 9 to 17 C. A datasheet
+       that said no hop is needed would lose the channel as the die warms.
+     - The datasheet gives, for each corner, the span that needs no hop (32
+       codes times the track step over the drift) and the firmware sequence
+       for a hop: coarse by one, then the fine-only search with its range
+       bits.
+     - The tracking table of doc/datasheet.rst, and the hop case of
+       tb/code_search_tb.sv.

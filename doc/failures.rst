@@ -341,6 +341,20 @@ Model and its benches
   transients aborted. The deck now switches to the sparse solver after every
   reset, because a reset restores the configuration's options.
 
+Code search bench
+-----------------
+
+- The first runs of tb/code_search_tb.sv ended every search at 0,0 or
+  127,127. The behavioural LO takes a new period only when the codes are
+  known, and Icarus 13's $isunknown returned 1 for a concatenation whose
+  bits were all known, so the LO never left its start frequency. The bench
+  now counts unknown bits with $countbits(..., 1'bx, 1'bz).
+- Two searches with the same inputs ended at 61,82 and 61,86 on the netlist
+  (a 64-cycle window, 500 kHz a count). The LO's first half-period after a
+  restart still ran at the previous codes' frequency, so the LO's phase
+  differed and a count near a boundary moved by one. The bench now restarts
+  the LO's phase once the search has set its first codes.
+
 Logic flow
 ----------
 

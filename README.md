@@ -55,6 +55,7 @@ Each block is one hand-written SPICE subcircuit in cells/, with the reasons for 
 | fine_bank | decoder and array behind a 254 fF series MIM and a 123 fF shunt MIM per side, and an rhigh divider that biases the bank node at 0.9 vdd through 10 kohm |
 | buffer | 97 fF MIM coupling, a 3/6 um inverter self-biased through 30 kohm rppd, a 2/4 um inverter, on one PMOS header switched by en |
 | haltank | the top level, with a 13.5 um MIM across the tank that sets the all-off capacitance |
+| code_search | rtl/code_search.sv, the counter-based search that sets both codes against a 2 MHz reference, routed with the fine decoder as haltank_logic by `make flow` (see Code search) |
 
 ## Results
 
@@ -75,8 +76,11 @@ The figures below come from one `signoff run signoff/haltank.toml`, the one in .
 | buffer self-bias phase margin | at least 45 deg | 76.3 deg | 76.3 deg, typ | buffer_loop | schematic |
 | buffer bias settling after enable | at most 40 ns | 3.2 ns | 3.2 ns, slow | buffer_start | schematic |
 | model's mean track step against the transistors' | within 10 % | 5.88 % | 5.88 %, typ (4.30 slow, 5.19 fast) | model | model against extracted |
-| decoder testbench failures | 0 | 0 (RTL and gates) | | logic | RTL and gates |
-| decoder outputs unknown | 0 | 0 (RTL and gates) | | logic | RTL and gates |
+| decoder and code search testbench failures | 0 | 0 (RTL and gates) | | logic | RTL and gates |
+| decoder and code search outputs unknown after reset | 0 | 0 (RTL and gates) | | logic | RTL and gates |
+| worst setup slack of the routed logic, 5 % derate | at least 0 ns | | 2.786 ns, slow Liberty (4.566 fast) | flow | routed |
+| worst hold slack of the routed logic, 5 % derate | at least 0 ns | | 0.104 ns, fast Liberty (0.273 slow) | flow | routed |
+| routing violations of the logic | 0 | 0 | | flow | routed |
 | off coarse plate, plate to switch gate (own row) | at most 1.5 V | 1.161 V (0 C), 1.105 V (70 C) | 1.270 V, fast 0 C | cover_off | extracted |
 | model, all caps on (own row) | at most 2.35 GHz | 2.2373 GHz | | model_sweep | model |
 | model, all caps off (own row) | at least 2.55 GHz | 2.7120 GHz | | model_sweep | model |
@@ -85,7 +89,7 @@ The figures below come from one `signoff run signoff/haltank.toml`, the one in .
 | phase noise at 1 MHz, Leeson estimate (stretch) | at most -108 dBc/Hz | -115.8 dBc/Hz | -113.4 dBc/Hz, fast | pnoise | extracted |
 | drift at fixed codes (stretch) | at most 40 ppm/C | 84.7 ppm/C (2.4146 GHz at 0 C, 2.4290 GHz at 70 C) | 111.4 ppm/C, fast (48.8 slow) | drift | extracted |
 
-The three rows of the logic flow are not built yet and stand in signoff/pending. The run also checks two planted faults. tests/faults/fine_bank_divider_swapped.patch swaps the sizes of the fine bank's series and shunt MIMs, and fine_span must miss with it. tests/faults/coarse_bit6_on_bit5_driver.patch wires coarse bit 6's switch gate to bit 5's driver, and model_coarse_step must miss with it. Both were caught. The off coarse plate row and the four rows on the model's sweep are the project's own, not the specification's. The first holds the coarse switches inside the lv devices' 1.5 V rating, and the others judge the model that the code search takes its constants from (see Model).
+The run also checks three planted faults. tests/faults/fine_bank_divider_swapped.patch swaps the sizes of the fine bank's series and shunt MIMs, and fine_span must miss with it. tests/faults/coarse_bit6_on_bit5_driver.patch wires coarse bit 6's switch gate to bit 5's driver, and model_coarse_step must miss with it. tests/faults/range_bits_coarse_only.patch sets the code search's range bits only at codes 0,0 and 127,127, and logic_bench must miss with it. All three were caught. signoff/fine_array.toml plants a fourth, in the layout, which LVS must refuse. The off coarse plate row and the four rows on the model's sweep are the project's own, not the specification's. The first holds the coarse switches inside the lv devices' 1.5 V rating, and the others judge the model that the code search takes its constants from (see Model).
 
 The span bench converts both steps to Hz with the typical tank at each end (0.585 and 0.851 pF with the inductor's pull) at every corner, not with each corner's own oscillator frequency. With all units off it also prints the divider ratio (0.581 typ, 0.589 slow) and the capacitance of one bank node with everything on it (190.8 fF typ, 202.3 fF slow, 179.4 fF fast).
 
@@ -255,6 +259,40 @@ The model_sweep bench runs the same parameter runs and the model alone over the 
 
 The model's fine steps at coarse 64 run from 67.6 to 79.3 kHz and its rollovers from 0.933 to 1.074 LSB, as the bank's own .ac gives them. The run also checks the planted fault tests/faults/coarse_bit6_on_bit5_driver.patch, which wires coarse bit 6's switch gate to bit 5's driver. Bit 6 then switches with bit 5, the step from 63 to 64 reverses, and model_coarse_step must miss (it read -217.2 MHz at typ on a patched copy). model_step cannot see such a slip, because the model's bank runs and its transistor runs read the same netlist.
 
+## Code search
+
+rtl/code_search.sv sets both codes at start-up by counting the LO divided by 16 (lo_div16, from the receiver's divider) over a window of 1024 cycles of a 2 MHz timing reference, 512 us, so one count is worth 31.25 kHz of LO, under half a fine step. It settles coarse from the MSB down with fine at 64, then fine, and moves coarse by one (at most twice) if fine ends outside 32 to 95, so that tracking has room both ways. A last window at the codes found gives the count and the status. A full search takes 15 to 29 windows (7.7 to 14.9 ms) and a fine-only search, which keeps coarse, 8 windows (4.1 ms). done always rises, with no_lo when a window counts below half of the count at 2.2 GHz or the LO does not answer, above_range when codes 0,0 (fine-only: fine 0 at the kept coarse) are still too slow, and below_range when 127,127 (fine-only: fine 127) are still too fast. The window crosses into the lo_div16 domain through two stages, and the count is read only once the close has come back through two more, so the counter is still when read. rtl/haltank_logic.sv adds the fine decoder, and doc/datasheet.rst gives the ports and the firmware sequence.
+
+tb/code_search_tb.sv checks it in Icarus around a behavioural LO whose frequency at each code follows the model's equation with the model's parameters from model_sweep at typ (tb/lo_table.svh, written by `make lo-table` with tools/lo_table.py). The LO's edges are placed at absolute times kept in real arithmetic with a 1 fs precision, because one fine step moves the half-period of lo_div16 by only about 0.1 ps. `make logic` runs it on the RTL in three parts and on the synthesised netlist of kit cells, which counts over a 64-cycle window (the same logic, 500 kHz a count) to keep the gate-level run short, beside the fine decoder's bench on both. Every case passes on both:
+
+| case | RTL, full window |
+|---|---|
+| targets at 2.40, 2.42, 2.43, 2.44, 2.45, 2.46 and 2.48 GHz | each within one fine step of the target's code, fine in 32 to 95 |
+| targets near coarse 0 and 127 | 0,20 and 127,111 |
+| targets above all off and below all on | 0,0 with above_range, 127,127 with below_range |
+| fine-only at coarse 64, target above fine 0 or below fine 127 | 64,0 with above_range, 64,127 with below_range |
+| load 63,110, then 64, then a fine-only search to the frequency before | 64,60, one code from the ideal 59 and the model's landing code |
+| a second start and a load while busy | the same codes, count and duration as without them |
+| an LO that slows by 3.5 MHz during the search | 63,70, through the branch that moves coarse down |
+| reset in the second window | reset values, no unknown output, then a search that lands |
+| LO held from reset, LO stopped mid-window, LO at 1 GHz | no_lo |
+| every window at least 20 ns after a code change | held (RTL only) |
+
+On the netlist the landings are judged against its coarser count. `make logic` takes about 50 s and 2.8 CPU-minutes on 8 cores. The planted fault tests/faults/range_bits_coarse_only.patch sets the range bits only at codes 0,0 and 127,127, as if every search moved coarse, and logic_bench must miss with it: the two fine-only range cases fail on the RTL and on the netlist.
+
+### Logic flow
+
+`make flow` takes rtl/haltank_logic.sv (the search and the fine decoder) through the kit's stock OpenROAD flow (ORFS under $FLOW_HOME) into build/flow, with flow/config.mk and flow/constraint.sdc. It repairs at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, and the SDC derates every delay by 5 % (0.95 early, 1.05 late). ref_clk runs at 500 ns and lo_div16 at 5.85 ns, the LO divided by 16 at 2.73 GHz, the fastest all-off frequency, and the two clocks are asynchronous. The flow bench (tools/flow.py) runs the flow and then times 6_final.odb with each corner's Liberty loaded alone and the flow's SPEF, because the stock reports mix the two corners. From `signoff sim signoff/haltank.toml flow --corner typ`:
+
+| figure | slow | fast |
+|---|---|---|
+| worst setup slack | 2.786 ns (the 17-bit LO counter) | 4.566 ns |
+| worst hold slack | 0.273 ns | 0.104 ns |
+
+The routed block has no routing or antenna violation (5_2_route.json), 792 cells without fill, 90 of them flip-flops, on a core of 155.5 by 151.2 um at 49.6 % utilisation. The flow took 2.5 minutes and 4 CPU-minutes from an empty build/flow, on four threads. doc/haltank_logic.png is drawn from 6_final.gds by `make flow-png`.
+
+![routed code search and fine decoder](doc/haltank_logic.png)
+
 ## Drawn fine array
 
 layout/fine_array.py draws the fine array in KLayout from the kit's `nmos` PCell (w = 0.2 um, l = 0.2 um, ng = 1), one instance for every unit, and from the kit's sg13g2_inv_1 for the 18 group drivers. `make layout` writes build/gds/fine_array.gds. doc/fine_array.png is generated by `make layout-png` from the same script.
@@ -299,7 +337,7 @@ The project needs the sign-off command `signoff`, which is installed on the buil
 
 signoff/haltank.toml is of kind models and includes signoff/haltank.limits.toml, a copy of the locked limits that is never edited here. Its leaf cells are listed in [library], and the parents (fine_bank, haltank) are included by the decks. fine_array has its layout key there, so every bench simulates the extracted array. signoff/fine_array.toml, of kind analog, judges the drawn array alone.
 
-Still open, as signoff/pending lists: the code search's OpenROAD flow, the datasheet itself (doc/datasheet.rst), and the frequency settling.
+Still open, as signoff/pending lists: the frequency settling of the oscillator benches' window, which four recorded attempts have not closed. It is the project's own item and no row of the specification reads it. The drift stretch row is missed at every corner (84.7 ppm/C at typ) and gates nothing.
 
 ## Building
 
