@@ -223,8 +223,11 @@ here.
        120 minutes on 2 cores with a quarter kept for serial tails and a
        slower machine. The model bench runs its two transistor transients
        side by side, one thread each, at the other oscillator benches' cost.
-       .ci/run on a clean clone took 9.1 minutes and 59 CPU-minutes here,
-       the model bench, model_sweep and the bank fault about 11 of them.
+       .ci/run on a clean clone took 9.1 minutes and 59 CPU-minutes here
+       with the model's benches, the model bench, model_sweep and the bank
+       fault about 11 of them. With the flow, the search bench and the logic
+       fault it took 13.5 minutes and 90.3 CPU-minutes, the flow's own steps
+       4.1 of them.
      - Wall time and CPU-minutes of the whole run, and each bench's time
        from its run folders, in the README.
    * - M2

@@ -214,7 +214,7 @@ After enable at codes 64,64 the frequency comes within 40 ppm of its value over 
 
 doc/step_check.csv is the step-halving record of every oscillator bench at typ on the extracted array, written by `make step-check` with the earlier start (not rerun with the present one). Halving the maximum step from 1.5 to 0.75 ps moved every frequency by 28 to 38 ppm, under the 50 ppm that the step must hold. Halving the start-up bench's 3 ps step to 1.5 ps left both start-up times unchanged (3.215 ns at 0 C, 3.680 ns at 70 C). Its CPU times were taken with seven to nine simulations sharing the 8 cores.
 
-.ci/run on a clean clone of the present design, with nothing else running, took 9.1 minutes and 59.0 CPU-minutes (user time) in all, pytest and signoff/fine_array.toml included, against the ceiling of 180 CPU-minutes that keeps a 2-core machine inside CI's 120 minutes. From the run folders' file times (eight simulations sharing the cores, each run on one thread except the model bench, which runs its two transistor transients side by side), the 60 fine_dnl samples took 8.4 minutes, drift 6.6, cover_off 6.4, cover_on 6.3, track 6.1, the six start-up runs 5.9, the model bench's three corners 5.9, pnoise 4.5, lo 3.2, span 1.8, model_sweep 0.9, the divider fault's span runs 2.4 and the bank fault's model_sweep run 1.8. One oscillator run took about 60 to 70 seconds there. The same script took 21.4 minutes and 124 CPU-minutes on the machine that the earlier records were made on, before the model's benches, and the CPU-minutes scale with the machine, so we budget on the slower figure. The model bench (about 2.7 CPU-minutes a corner), model_sweep and the bank fault took about 11 of the 59 CPU-minutes here, which would bring the slower machine's 124 to about 148. `signoff run signoff/fine_array.toml` takes under a minute.
+.ci/run on a clean clone of the present design, with nothing else running, took 13.5 minutes and 90.3 CPU-minutes (user time) in all, pytest and signoff/fine_array.toml included, against the ceiling of 180 CPU-minutes that keeps a 2-core machine inside CI's 120 minutes. From the run folders' file times (eight simulations sharing the cores, each run on one thread except the model bench, which runs its two transistor transients side by side, and the flow, which runs OpenROAD on four), the 60 fine_dnl samples took 11.3 minutes, the model bench's three corners 9.4, cover_off 9.0, the six start-up runs 9.0, cover_on 8.9, track 8.6, drift 8.0, pnoise 6.5, lo 5.6, the flow 3.6, span 2.4, logic 1.2, model_sweep 1.1, the divider fault's span runs 1.3, the bank fault's model_sweep run 1.0 and the logic fault's logic run 0.6. These are wall times with the cores shared. The flow's own steps took 4.1 CPU-minutes (its logs), and logic with its fault about 6, so most of the rise from 59.0 CPU-minutes comes from the simulations running slower beside the flow's four threads; runs of the same benches here have taken 59 to 80 CPU-minutes before. The earlier script took 21.4 minutes and 124 CPU-minutes on the machine that the earlier records were made on, before the model's benches. One run of the same script took 123 CPU-minutes there and 79 here, so the present run would take about 141 CPU-minutes there at that ratio, but about 188, over the ceiling, at the ratio of 124 there to the 59 of a later run here. The ratio is not settled, and the next run there must be recorded. `signoff run signoff/fine_array.toml` takes under a minute.
 
 ## Model
 
@@ -343,7 +343,7 @@ Still open, as signoff/pending lists: the frequency settling of the oscillator b
 
 | command | what it does |
 |---|---|
-| `make` | synthesises the fine decoder, draws the fine array, compiles the model and runs `make datasheet`; on a clean clone with an empty HOME it took 2.2 minutes and 15 CPU-minutes |
+| `make` | synthesises the fine decoder, draws the fine array, compiles the model and runs `make datasheet`; on a clean clone with an empty HOME it took 2.6 minutes and 17.7 CPU-minutes |
 | `make model` | compiles model/haltank_model.va with OpenVAF to build/haltank_model.osdi |
 | `make decoder` | Yosys synthesis of rtl/fine_decoder.sv to sg13g2 cells, written to build/fine_decoder.sp in the kit's port order by tools/spice_netlist.py |
 | `make logic` | the Icarus testbenches of the fine decoder (tb/fine_decoder_tb.sv) and of the code search (tb/code_search_tb.sv), each on the RTL and on the synthesised netlist, side by side |
