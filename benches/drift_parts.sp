@@ -59,7 +59,7 @@ xload_p lo_p vdd_drv 0 lo_load
 xload_n lo_n vdd_drv 0 lo_load
 
 * PADDING AND WINDING
-xpadding tp_padding tn_padding cap_cmim w=13.5u l=13.5u
+xpadding tp_padding tn_padding cap_cmim w=13.8u l=13.8u
 xwinding tp_winding tn_winding winding
 
 .subckt winding tp tn

@@ -27,7 +27,7 @@ vbuffer_p tp tp_buffer 0
 vbuffer_n tn tn_buffer 0
 
 xinductor tp_inductor tn_inductor inductor
-xpadding tp_padding tn_padding cap_cmim w=13.5u l=13.5u
+xpadding tp_padding tn_padding cap_cmim w=13.8u l=13.8u
 xcoarse tp_coarse tn_coarse coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 vdd vss coarse_bank
 xfine tp_fine tn_fine fine0 fine1 fine2 fine3 fine4 fine5 fine6 vdd vss fine_bank
 xcore tp_core tn_core tail vdd vss pbias core

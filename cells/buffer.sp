@@ -16,11 +16,11 @@ xhold out enable_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * INPUT COUPLING
 * Top plate on bias, so the bottom-plate parasitic sits on the low-impedance tank node.
-xcouple bias in cap_cmim w=8u l=8u  ; 97 fF, about 3 times the gate load of stage 1
+xcouple bias in cap_cmim w=10u l=10u  ; 152 fF, about 3 times the gate load of stage 1
 
 * SELF-BIASED STAGE
-xinput_n x bias vss vss sg13_lv_nmos w=3u l=0.13u  ; full swing at slow, where the bias sits near threshold
-xinput_p x bias rail rail sg13_lv_pmos w=6u l=0.13u
+xinput_n x bias vss vss sg13_lv_nmos w=4.5u l=0.13u  ; full swing at slow from the smaller tank swing of 0.45 mA
+xinput_p x bias rail rail sg13_lv_pmos w=9u l=0.13u
 xfeedback x feedback vss rppd w=0.5u l=59u  ; 30 kohm, loop crossover 160 to 380 MHz, far below the x pole
 
 * OUTPUT STAGE

@@ -288,6 +288,42 @@ Drift
   slow and the phase noise were not run on the final combination. The drift
   stays a missed stretch row.
 
+Operating point
+---------------
+
+- The three drift attempts were put together again on the present design:
+  tail units of 56.25 uA (0.45 mA at code 4) with the core's replica at half
+  a unit, a 28 uA keeper into the tail while en is low, the buffer's first
+  stage at 4.5/9 um behind 152 fF, and 288 fF of padding. Each bench ran
+  through `signoff sim signoff/haltank.toml BENCH --corner C` with the
+  extracted fine array and the present start, before any tuning:
+
+  ===================== ========== ========== ==========
+  figure                typ        slow       fast
+  ===================== ========== ========== ==========
+  drift, ppm/C          -15.3      -42.3      +18.2
+  track step, kHz       71.7       64.9       79.3
+  all on, GHz (worse)   2.2294     2.1659     2.2993
+  all off, GHz (worse)  2.6795     2.6291     2.7333
+  start-up, ns (70 C)   7.78       11.78      5.31
+  LO swing, % of vdd    103.2      102.3      100.1
+  power, mW             1.109      0.822      1.713
+  en low, uA            142.7      127.1      169.9
+  tail margin, mV       327        150        505
+  phase noise, dBc/Hz   -113.6     -115.3     -110.8
+  buffer margin, deg    81.1       78.3       86.9
+  buffer start, ns      4.85       5.26       4.01
+  fine span             2.59       2.30       2.92
+  ===================== ========== ========== ==========
+
+  Every binding row held within its floor, but the drift missed its 40 ppm/C
+  at slow, where the frequency now falls with temperature. The earlier start
+  had read 26.8 ppm/C there. drift_running (its own 0.2 V kick, read over
+  3 to 9 ns) split it: at slow the core gave +4.1 ppm/C, the buffers -4.2
+  and the inductor's loss -41.0; at fast the core gave +49.2, the buffers
+  -14.1 and the inductor -37.3. At 0.45 mA the slow corner's core hardly
+  moves with temperature, so the inductor's own pull sets its drift.
+
 Model and its benches
 ---------------------
 
