@@ -3,10 +3,12 @@
 .include benches/osc_start.sp
 
 * HOP
-* Every coarse bit flips. The hop waits until 6 ns, so the start's first cycles have passed
-* when the frequency before it is read (3 to 6 ns). The off plates of bits 0 to 5 take about
-* 40 ns to settle after a code step, and the run goes on 60 ns past the hop.
-.param coarse_after=64 fine_after=61 hop_at=6n run_stop=66n
+* Every coarse bit flips. The hop waits until 36 ns, so the frequency before it is read
+* (33 to 36 ns) after the start's slowest mode, the PMOS gates' return to pbias through
+* 22 kohm (about 13 ns), has decayed: at 64,64 and typ the frequency still rose by 174 ppm
+* from 4 to 26 ns. The off plates of bits 0 to 5 take about 30 ns to settle after a code
+* step, and the run goes on 60 ns past the hop.
+.param coarse_after=64 fine_after=61 hop_at=36n run_stop=96n
 .save v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6)
 .save v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6)
 

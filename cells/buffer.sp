@@ -19,7 +19,7 @@ xhold out enable_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 xcouple bias in cap_cmim w=10u l=10u  ; 152 fF, about 3 times the gate load of stage 1
 
 * SELF-BIASED STAGE
-xinput_n x bias vss vss sg13_lv_nmos w=4.5u l=0.13u  ; full swing at slow from the smaller tank swing of 0.45 mA
+xinput_n x bias vss vss sg13_lv_nmos w=4.5u l=0.13u  ; full swing at every corner from the tank swing at 0.5 mA (100 % of vdd at fast)
 xinput_p x bias rail rail sg13_lv_pmos w=9u l=0.13u
 xfeedback x feedback vss rppd w=0.5u l=59u  ; 30 kohm, loop crossover 160 to 380 MHz, far below the x pole
 

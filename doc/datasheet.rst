@@ -71,7 +71,7 @@ Pins
      - 50 uA reference current, sunk from the tail's diode
    * - amp0..amp2
      - in
-     - tail current (4 + amp) x 100 uA, default code 4 (0.8 mA)
+     - tail current (4 + amp) x 62.5 uA, default code 4 (0.5 mA)
    * - coarse0..coarse6
      - in
      - binary coarse code. A 1 switches capacitance in, so a higher code is a
@@ -109,7 +109,8 @@ Operating range
      - sunk from the iref pin
    * - amplitude code amp[2:0]
      - 0 to 7
-     - default 4 (0.8 mA). Every figure here is at code 4.
+     - default 4 (0.5 mA), the edge of current limiting. Every figure here
+       is at code 4.
    * - coarse, fine
      - 0 to 127 each
      -

@@ -11,8 +11,8 @@ corners, the drawn array and the model was read again against the landed
 netlists and measured run times, which added cases L1 to L5. Before the
 model, the coarse hop and the code search were built, the remaining work was
 read once more with the landed records, which added cases M1 to M5. Cases M3
-to M5 concern the core's bias, which is not changed yet, and are not listed
-here.
+to M5 concern the core's bias, which was changed last, with the operating
+point as its own case.
 
 .. list-table::
    :header-rows: 1
@@ -242,3 +242,44 @@ here.
        bits.
      - The tracking table of doc/datasheet.rst, and the hop case of
        tb/code_search_tb.sv.
+   * - M3
+     - serious
+     - Disabled current. A keeper that holds the tank with en low adds about
+       30 uA to the current drawn with en low, on top of today's worst of
+       164 uA at fast, while a smaller replica takes some of it back.
+     - The bound is today's worst plus the keeper's own current, 192 uA at
+       fast, recorded at each corner. A power-down mode is later work.
+     - The lo bench's disabled_ua at each corner: 148.7 uA at typ, 133.8 at
+       slow and 175.4 at fast (`signoff sim signoff/haltank.toml lo
+       --corner C`, extracted).
+   * - M4
+     - serious
+     - The recorded bias attempts predate the settled start and the
+       rest-biased coarse plates, and their own figures lose margin, so
+       the drift at slow could read higher than recorded.
+     - The combination was run again at three corners before any tuning,
+       and every binding row is held to a floor at the worst corner: both
+       coverage ends 1.5 % inside their limits (all on at most 2.315 GHz,
+       all off at least 2.588 GHz), track step at most 81 kHz, fine span at
+       least 2.2, start-up at most 20 ns, LO swing at least 95 %.
+     - The rerun in doc/failures.rst (Operating point), where the drift at
+       slow read 42.3 ppm/C against the 26.8 recorded before, and every
+       binding row at three corners in the whole signoff run (README,
+       Results).
+   * - M5
+     - serious
+     - The core's operating point. At 0.8 mA the tank nodes at typ swing
+       from 5 mV to 0.742 V with the tail node at 0.68 to 0.77 V, so both
+       pairs spend every peak in triode. The running core's capacitance then
+       falls as the swing shrinks with temperature, which is the drift
+       (89 ppm/C at typ, 118 at fast), and the current beyond the edge of
+       current limiting buys no swing.
+     - The default code biases the core at the edge of current limiting:
+       62.5 uA tail units at L = 1 um, 0.5 mA at code 4, with a 31 uA
+       keeper with en low and a 4.5/9 um buffer first stage behind 152 fF.
+       The drift rises with the current at both the slow and the fast
+       corner, so 0.5 mA is where the two corners meet at about equal and
+       opposite figures.
+     - The drift stretch row at three corners, -29.6, +0.2 and +32.3 ppm/C
+       at slow, typ and fast (`signoff sim signoff/haltank.toml drift
+       --corner C`, extracted), with the attempts in doc/failures.rst.

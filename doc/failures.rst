@@ -323,6 +323,30 @@ Operating point
   and the inductor's loss -41.0; at fast the core gave +49.2, the buffers
   -14.1 and the inductor -37.3. At 0.45 mA the slow corner's core hardly
   moves with temperature, so the inductor's own pull sets its drift.
+- The drift at slow and fast was then run for each change alone (`signoff
+  sim signoff/haltank.toml drift --corner slow`, and fast), the frequency's
+  change from 0 to 70 C with its sign:
+
+  ============================================== ========== ==========
+  change from the combination                    slow       fast
+  ============================================== ========== ==========
+  none (0.45 mA)                                 -42.3      +18.2
+  0.4 mA                                         -49.8      -1.8
+  0.5 mA                                         -32.2      +35.4
+  pbias near 0.1 V (rppd 14 um)                  -43.7      +22.4
+  units at L = 1 um, 0.45 mA                     -40.2      +15.7
+  units at L = 1 um, 0.5 mA                      -29.6      +32.3
+  ============================================== ========== ==========
+
+  The drift rises with the tail current at both corners, by about
+  200 ppm/C per mA at slow and 340 at fast, so no current brings both to
+  zero; the two meet at equal and opposite figures near 0.5 mA. At
+  0.5 um the units ran 7.5 % more current at fast than at slow (54.0 and
+  58.0 uA at 0 C, operating point), because a unit sits at 0.36 V of V_SD at
+  slow and 0.73 V at fast against the diode's 0.6 V. At L = 1 um the spread is
+  5 % (60.6 and 63.6 uA), which took 5 ppm/C off the gap between the two
+  corners. The tail now runs 62.5 uA units at L = 1 um, 0.5 mA at code 4,
+  with +0.2 ppm/C at typ.
 
 Model and its benches
 ---------------------
@@ -390,6 +414,13 @@ Code search bench
   restart still ran at the previous codes' frequency, so the LO's phase
   differed and a count near a boundary moved by one. The bench now restarts
   the LO's phase once the search has set its first codes.
+
+- With the tank of the 0.5 mA bias (c_fixed from 459.9 to 475.1 fF in
+  tb/lo_table.svh), the case of a drift before the fine phase failed on the
+  RTL and on the netlist: "coarse 56, not 63". The case had the coarse
+  phase's landing for 2.44 GHz written in as 64, which held only for the
+  earlier tank. It now keeps the code that the coarse phase left and
+  expects one less.
 
 Logic flow
 ----------

@@ -332,12 +332,14 @@ module code_search_tb;
     endtask
 
     // The LO slows by 3.5 MHz between the coarse bit 0 window and the first fine window, as a
-    // drift might, so that fine ends below 32 and coarse must step down. Coarse changes at
-    // every decision from bit 6 to bit 1, and bit 0's window follows the sixth change.
+    // drift might, so that fine ends below 32 and coarse must step down by one from where the
+    // coarse phase left it. Coarse changes at every decision from bit 6 to bit 1, and bit 0's
+    // window follows the sixth change.
     task automatic drift_case();
-        int      cycles;
-        int      changes = 0;
-        realtime last = 0;
+        int       cycles;
+        int       changes = 0;
+        realtime  last = 0;
+        bit [6:0] landed;
         fork
             search("drift before the fine phase", goal_count(2.44e9), 1'b0, cycles);
             begin
@@ -350,12 +352,14 @@ module code_search_tb;
                 end
                 repeat (WINDOW + 2) @(posedge ref_clk);
                 #(1.0);
+                landed = coarse;
                 offset_hz = -3.5e6;
             end
         join
         check_landing("drift before the fine phase", goal_count(2.44e9), 1'b1);
-        if (coarse !== 7'd63)
-            fail("drift before the fine phase", $sformatf("coarse %0d, not 63", coarse));
+        if (coarse !== landed - 7'd1)
+            fail("drift before the fine phase",
+                 $sformatf("coarse %0d, not %0d", coarse, landed - 7'd1));
         offset_hz = 0.0;
     endtask
 

@@ -33,7 +33,7 @@ The fine bank is what sets the design apart. Its 127 units per side are one devi
 | vdd, vss | supply | 1.2 V (1.08 to 1.32 V) |
 | en | in | 1 runs the core and the buffers. 0 opens the tail's series switches and powers the buffers down. The reference branch and the PMOS gate bias stay on. |
 | iref | in | 50 uA reference, sunk from the tail's diode |
-| amp0..amp2 | in | tail current (4 + amp) x 100 uA, default code 4 (0.8 mA) |
+| amp0..amp2 | in | tail current (4 + amp) x 62.5 uA, default code 4 (0.5 mA), the edge of current limiting |
 | coarse0..coarse6 | in | binary, 1 switches capacitance in, so a higher code is a lower frequency |
 | fine0..fine6 | in | fine3..fine6 select 0 to 15 thermometer segments of 8 units, fine0..fine2 the binary units |
 | lo_p, lo_n | out | buffered LO, rail to rail into the LO driver input |
@@ -48,13 +48,13 @@ Each block is one hand-written SPICE subcircuit in cells/, with the reasons for 
 |---|---|
 | inductor | lumped 6 nH differential with 9.05 ohm series loss (Q = 10 at 2.4 GHz, metal tc1 3.9e-3) and 20 fF winding capacitance; it stays outside the drawn IP |
 | core | NMOS pair 52/0.18 um, DC cross-coupled; PMOS pair 56/0.13 um with gates AC-coupled from the opposite side through 0.54 pF MIMs and biased from pbias through 22 kohm rppd |
-| tail | PMOS mirror of 100 uA units (4 fixed, 1, 2 and 4 switched) from a half-unit diode, a series PMOS switch per unit, and a replica that sets pbias |
+| tail | PMOS mirror of 62.5 uA units at L = 1 um (4 fixed, 1, 2 and 4 switched) from a 50 uA diode, a series PMOS switch per unit, a half-unit keeper that feeds the tail only while en is low, and a half-unit replica that sets pbias |
 | coarse_bank | 7-bit binary bank of 1.745 um MIM units per side with a 0.7 um NMOS switch between the bottom plates (2.05 fF per step), and a rest follower that gives every off plate its DC level |
 | fine_array | 127 separate 0.2/0.2 um NMOS units per side: 15 segments of 8 and binary groups of 4, 2 and 1, each group on its own driver inverter; drawn by layout/fine_array.py, and every bench simulates its extracted netlist |
 | fine_decoder | rtl/fine_decoder.sv synthesised by Yosys to 21 sg13g2 cells, written as SPICE of the kit's cells (build/fine_decoder.sp) |
 | fine_bank | decoder and array behind a 254 fF series MIM and a 123 fF shunt MIM per side, and an rhigh divider that biases the bank node at 0.9 vdd through 10 kohm |
-| buffer | 97 fF MIM coupling, a 3/6 um inverter self-biased through 30 kohm rppd, a 2/4 um inverter, on one PMOS header switched by en |
-| haltank | the top level, with a 13.5 um MIM across the tank that sets the all-off capacitance |
+| buffer | 152 fF MIM coupling, a 4.5/9 um inverter self-biased through 30 kohm rppd, a 2/4 um inverter, on one PMOS header switched by en |
+| haltank | the top level, with a 13.8 um MIM across the tank that sets the all-off capacitance |
 | code_search | rtl/code_search.sv, the counter-based search that sets both codes against a 2 MHz reference, routed with the fine decoder as haltank_logic by `make flow` (see Code search) |
 
 ## Results
@@ -97,7 +97,7 @@ The rollover rows run 20 fixed-seed mismatch samples at each corner. Without mis
 
 The lo bench also prints the figures that guard the headroom and the device limits. At the operating point the fixed tail unit keeps 274 mV of V_SD over its V_DS,sat at typ and 92 mV at slow. The fine units' gates peak at 1.28 V at typ and 1.36 V at fast. At the operating point with en low the IP draws 136 uA at typ (121 uA slow, 164 uA fast), which is the reference branch, the PMOS gate replica, the bias dividers and the coarse bank's rest follower.
 
-The stretch rows are estimates and gate nothing. The phase noise is a Leeson estimate: the carrier and swing come from the transient, the tank's Q and parallel resistance from a .noise run with the core off (where the output noise is 4kT Re Z), and the noise factor from a .noise run at the running bias, as the share of the inductor's loss in the total. The frequency rises with temperature where the inductor's loss alone would pull it down by about 39 ppm/C. The next section gives the cause.
+The stretch rows are estimates and gate nothing. The phase noise is a Leeson estimate: the carrier and swing come from the transient, the tank's Q and parallel resistance from a .noise run with the core off (where the output noise is 4kT Re Z), and the noise factor from a .noise run at the running bias, as the share of the inductor's loss in the total. At slow the frequency falls with temperature, close to the inductor's own pull of about 40 ppm/C, and at fast it rises. The next section gives the cause.
 
 The crossings of supply, temperature and process that the locked corners leave out (ss cold at 1.32 V, ff hot at 1.08 V, sf and fs at both ends, and the passives set against the transistors) were run outside CI by `make crossed` on the final design, with the earlier start of the oscillator benches (one settling run, read over 8.5 to 13.5 ns). Every row and design bound was met at all ten crossings, with about 0.3 % to spare at both coverage ends (all on 2.3425 GHz at ss, bcs, 1.08 V, 70 C, all off 2.5593 GHz at ff, wcs, 1.32 V, 0 C). doc/crossed_corners.rst gives the outcome.
 
@@ -125,21 +125,23 @@ Two benches split the tank capacitance by block at 0 and 70 C, and neither has a
 
 | block | operating point, 0 / 70 C | running, 0 / 70 C | running, ppm/C of f |
 |---|---|---|---|
-| core and tail | 155.3 / 152.7 fF | 167.8 / 155.9 fF | +122.2 |
-| coarse bank at 64 | 183.1 / 183.0 fF | 183.2 / 183.1 fF | +0.2 |
-| fine bank at 64 | 64.9 / 64.9 fF | 64.9 / 64.9 fF | +0.4 |
-| buffers with LO driver copies | 10.0 / 10.3 fF | 10.2 / 10.4 fF | -2.0 |
-| padding MIM | 275.5 / 275.6 fF | 275.5 / 275.6 fF | -0.7 |
+| core and tail | 152.1 / 149.5 fF | 151.5 / 148.5 fF | +31.5 |
+| coarse bank at 64 | 184.0 / 184.0 fF | 183.6 / 183.7 fF | -0.9 |
+| fine bank at 64 | 58.2 / 58.2 fF | 58.2 / 58.2 fF | +0.3 |
+| buffers with LO driver copies | 15.9 / 16.6 fF | 15.5 / 16.0 fF | -5.1 |
+| padding MIM | 287.8 / 287.9 fF | 287.9 / 287.9 fF | -0.8 |
 | inductor winding | 20.0 / 20.0 fF | in the inductor's share | |
-| inductor loss | | | -42.1 |
+| inductor loss | | | -39.6 |
 
-The figures come from `signoff sim signoff/haltank.toml drift_parts --corner typ` and `... drift_running --corner typ` on the schematic fine array, before it was drawn, at amplitude code 4 (0.8 mA). drift_running keeps its own start, the first cut's 0.2 V offset, and compares two runs that start alike. The running oscillator moved from 2.409188 to 2.422363 GHz, +77.9 ppm/C, as the drift row reads. At the operating point the coarse bank changes by less than 0.3 fF at codes 0, 64 and 127 and the fine bank by less than 0.1 fF at codes 0, 64 and 127, although an off coarse plate rises from 0.81 to 0.90 V.
+The figures come from `signoff sim signoff/haltank.toml drift_parts --corner typ` and `... drift_running --corner typ` with the extracted fine array, at amplitude code 4 (0.5 mA). drift_running keeps its own start, the first cut's 0.2 V offset read over 3 to 9 ns, and compares two runs that start alike. Its running oscillator moved from 2.417467 to 2.415016 GHz, -14.5 ppm/C, while the drift row, from the settled start, reads +0.2 ppm/C at typ, so its shares are good for their sizes and signs more than for their sum. At the operating point the core loses 2.7 fF from 0 to 70 C and in the running oscillator 3.1 fF; the banks and the padding move by less than 0.1 fF.
 
-The drift is the core's, and it is a large-signal effect. At the operating point the core loses only 2.6 fF from 0 to 70 C, but in the running oscillator it loses 11.9 fF. At 0.8 mA the core works at its voltage limit. At 0 C the differential swing is 0.75 V peak with the tank common mode at 0.393 V, so each tank node runs from about 20 mV up to 0.77 V, past the tail node at 0.71 V. Near that peak the PMOS pair is in triode, where its gate-drain capacitance is large and reaches the opposite tank node through the gate coupling. The inductor's series loss grows with temperature and the tail current does not, so the swing falls to 0.61 V at 70 C, the common mode to 0.367 V, and less of each cycle is spent in triode. The drift therefore follows the tail current. With 100 uA tail units, drift_running at typ gave +11.9, +77.9 and +119.9 ppm/C at amplitude codes 1, 4 and 7 (0.5, 0.8 and 1.1 mA).
+The drift comes from two opposite pulls. The inductor's series loss grows with temperature and pulls the frequency down by about 40 ppm/C at every corner. The core's running capacitance falls as the swing shrinks with that same loss, and pushes the frequency up, by more the deeper the core runs into its voltage limit. The first design ran 0.8 mA at code 4, deep in that limit: at typ, 0 C, each tank node ran from about 20 mV up to 0.77 V, past the tail node at 0.71 V, so the PMOS pair spent every peak in triode, where its gate-drain capacitance is large and reaches the opposite tank node through the gate coupling. The running core then lost 11.9 fF from 0 to 70 C (+122 ppm/C of f), and the drift row read 84.7, 48.8 and 111.4 ppm/C at typ, slow and fast. With 100 uA units, drift_running at typ gave +11.9, +77.9 and +119.9 ppm/C at codes 1, 4 and 7 (0.5, 0.8 and 1.1 mA).
+
+Code 4 now gives 0.5 mA, the edge of current limiting, where the swing follows the current and not the supply. The drift rises with the tail current at both ends of the corner range, by about 200 ppm/C per mA at slow and 340 at fast (doc/failures.rst, Operating point), so no current brings both to zero. At 0.5 mA they meet at about equal and opposite figures: -29.6 ppm/C at slow, +0.2 at typ and +32.3 at fast. The tail units run at L = 1 um, where a unit's current moves by 5 % between the slow and fast supplies instead of 7.5 % at 0.5 um, which took 5 ppm/C off the gap between the two corners. At slow the frequency falls with temperature, near the inductor's own pull; at fast it still rises.
 
 ### Code sweeps and start-up at typical
 
-`make results` runs the frequency against code and the start-up transient at typ through `signoff sim` and writes doc/sweep_typ.csv, doc/sweep_typ.png and doc/startup_typ.png, with the extracted fine array. The record below was made with the present start (two settling passes, read over 1 to 6 ns). The coarse sweep (fine 64) runs from 2.6594 GHz at code 0 to 2.2366 GHz at 127, and the fine sweep (coarse 64) from 2.4265 to 2.4177 GHz, monotonic, with 74.8 kHz per code at the low end and 64.1 kHz at the high end as the divider ratio falls. All caps on started in 3.215 ns at 0 C and 3.680 ns at 70 C. The run took 7.8 minutes and 38.6 CPU-minutes on 8 cores, beside the hop run.
+`make results` runs the frequency against code and the start-up transient at typ through `signoff sim` and writes doc/sweep_typ.csv, doc/sweep_typ.png and doc/startup_typ.png, with the extracted fine array. The record below was made at 0.5 mA with the present start (two settling passes, read over 1 to 6 ns). The coarse sweep (fine 64) runs from 2.6721 GHz at code 0 to 2.2298 GHz at 127, and the fine sweep (coarse 64) from 2.4273 to 2.4182 GHz, monotonic, with 77.2 kHz per code at the low end and 65.9 kHz at the high end as the divider ratio falls. All caps on started in 2.369 ns at 0 C and 4.639 ns at 70 C. The run took 18 minutes on 8 cores shared with the settling check, the hop run and the model's benches; its CPU time was not taken apart from theirs.
 
 ![frequency against code](doc/sweep_typ.png)
 
@@ -176,17 +178,17 @@ The first run of the hop, on the bank before its ground devices grew with the bi
 
 | figure | model at typ |
 |---|---|
-| coarse range at fine 64 | 2.7053 GHz (code 0) to 2.2407 GHz (code 127) |
-| coarse step at fine 64 | 2.784 to 4.846 MHz |
-| mean fine step at coarse 0, 64 and 127 | 99.5, 73.2 and 56.9 kHz |
-| fine step at coarse 64, no mismatch | 0.924 to 1.084 LSB, rollovers 0.933 to 1.074 LSB |
-| fine step at coarse 64, 20 mismatch samples | 0.767 LSB (seed 20) to 1.256 LSB (seed 9), both at rollovers |
+| coarse range at fine 64 | 2.6702 GHz (code 0) to 2.2208 GHz (code 127) |
+| coarse step at fine 64 | 2.709 to 4.658 MHz |
+| mean fine step at coarse 0, 64 and 127 | 95.7, 70.9 and 55.4 kHz |
+| fine step at coarse 64, no mismatch | 0.925 to 1.082 LSB, rollovers 0.932 to 1.072 LSB |
+| fine step at coarse 64, 20 mismatch samples | 0.766 LSB (seed 20) to 1.257 LSB (seed 9), both at rollovers |
 
 Both extremes over the 20 samples are rollover steps, and they lie close to those of fine_dnl at typ (0.771 and 1.251 LSB), which draws the same seeds. Within single samples the smallest or largest step often falls inside a segment instead. Without mismatch the step falls steadily from 1.08 to 0.93 LSB across the fine range, as does the fine bank's own capacitance step.
 
-doc/model_typ.png also carries the transistor points of doc/sweep_typ.csv, the `make results` record. The model reads high at the fast end of the coarse range: 45.9 MHz (1.73 %) at coarse 0, 17.1 MHz (0.71 %) at coarse 64 and 4.1 MHz (0.18 %) at coarse 127, all at fine 64. Its mean fine step at coarse 64 is 73.2 kHz against the transistors' 69.1 kHz.
+doc/model_typ.png also carries the transistor points of doc/sweep_typ.csv, the `make results` record. At 0.5 mA the model reads low: 2.0 MHz (0.07 %) at coarse 0, 9.3 MHz (0.38 %) at coarse 64 and 9.0 MHz (0.40 %) at coarse 127, all at fine 64. Its mean fine step at coarse 64 is 70.9 kHz against the transistors' 71.5 kHz.
 
-`make datasheet` took 2.5 minutes and 17.2 CPU-minutes (user time), with the nominal run beside the samples on 7 of the 8 cores.
+`make datasheet` took 7.3 minutes on 8 cores shared with the settling check and the hop run; alone it took 2.5 minutes and 17.2 CPU-minutes (user time) at 0.8 mA, with the nominal run beside the samples on 7 of the 8 cores.
 
 ![model sweeps at typ](doc/model_typ.png)
 
