@@ -174,7 +174,8 @@ figure is read from:
 
 .. include:: datasheet_results.rst
 
-The stretch rows gate nothing. The drift row is missed (see Tracking).
+The stretch rows gate nothing. Both are met at every corner (see Tracking
+for the drift).
 
 Frequency and start-up at typ
 -----------------------------
@@ -187,10 +188,11 @@ Frequency and start-up at typ
    extracted fine array. Transistor points from ``make results``, typ,
    extracted.
 
-On transistors the coarse range runs from 2.6594 GHz at code 0 to
-2.2366 GHz at 127 (fine 64), and the fine range at coarse 64 from 2.4265 to
-2.4177 GHz, 74.8 kHz a code at the low end and 64.1 kHz at the high end
-(``make results``, typ, extracted).
+On transistors the coarse range runs from 2.6721 GHz at code 0 to
+2.2298 GHz at 127 (fine 64), and the fine range at coarse 64 from 2.4273 to
+2.4182 GHz, 77.2 kHz a code at the low end and 65.9 kHz at the high end
+(``make results``, typ, extracted). The model reads 0.07 to 0.40 % low
+over the coarse range.
 
 .. figure:: model_dnl_typ.png
 
@@ -198,14 +200,14 @@ On transistors the coarse range runs from 2.6594 GHz at code 0 to
    20 fixed-seed mismatch samples. ``make datasheet``, typ, model on the
    extracted fine array.
 
-Over the 20 samples the steps lie between 0.767 and 1.256 LSB, both at
-rollovers, and without mismatch between 0.924 and 1.084 LSB.
+Over the 20 samples the steps lie between 0.766 and 1.257 LSB, both at
+rollovers, and without mismatch between 0.925 and 1.082 LSB.
 
 .. figure:: startup_typ.png
 
    Start-up with every cap on (codes 127,127), en raised at 1 ns from a 1 mV
    imbalance, at 0 and 70 C. ``make results``, typ, extracted. The swing
-   reaches 0.5 Vpp after 3.2 ns at 0 C and 3.7 ns at 70 C.
+   reaches 0.5 Vpp after 2.4 ns at 0 C and 4.6 ns at 70 C.
 
 .. figure:: fine_array.png
 
@@ -249,8 +251,10 @@ not a final figure. A search started a few microseconds after enable does
 not see this settling.
 
 With en low the IP draws the current below at its operating point. It is the
-reference branch, the PMOS gate replica, the bias dividers and the coarse
-bank's rest follower. Each figure is disabled_ua of one
+reference branch, the PMOS gate replica, the keeper (half a tail unit,
+about 31 uA, which holds the tail and the tank's common mode while en is
+low so that the 0.5 mA tail starts the core at once), the bias dividers and
+the coarse bank's rest follower. Each figure is disabled_ua of one
 ``signoff sim signoff/haltank.toml lo --corner C`` on the present design,
 extracted, and matches the signoff run recorded in the README.
 
@@ -260,15 +264,18 @@ extracted, and matches the signoff run recorded in the README.
    * - Corner
      - Current with en low
    * - typ, 1.2 V, 27 C
-     - 136.2 uA
+     - 148.6 uA
    * - slow, 1.08 V, 0 C
-     - 120.5 uA
+     - 133.8 uA
    * - fast, 1.32 V, 70 C
-     - 163.7 uA
+     - 175.4 uA
+
+The design review bounds it at 192 uA at fast. Before the keeper and the
+smaller replica it was 136.2, 120.5 and 163.7 uA.
 
 A coarse hop flips all seven coarse bits at 63 to 64. The hop bench starts
-the oscillator settled at 63,110, steps every code pin at 6 ns with a 50 ps
-edge to 64 and the model's landing code (fine 60), and runs to 66 ns. From
+the oscillator settled at 63,110, steps every code pin at 36 ns with a 50 ps
+edge to 64 and the model's landing code (fine 60), and runs to 96 ns. From
 ``make hop``, that is
 ``signoff sim signoff/haltank.toml hop --corner typ --at fine_after=60``,
 typ, extracted:
@@ -279,29 +286,29 @@ typ, extracted:
    * - Figure
      - Value
      - Limit
-   * - frequency before, 3 to 6 ns
-     - 2.422030 GHz
+   * - frequency before, 33 to 36 ns
+     - 2.423858 GHz
      -
    * - frequency after, last 40 cycles
-     - 2.422070 GHz
+     - 2.423839 GHz
      -
    * - landing
-     - +0.55 fine steps (+17 ppm)
-     - within 4.94 steps
+     - -0.27 fine steps (-8 ppm)
+     - within 2.46 steps
    * - largest excursion, 4-cycle mean
-     - +1.90 % at 0.77 ns after the hop
+     - +1.07 % at 0.49 ns after the hop
      -
    * - from the hop until f holds within 40 ppm
-     - 4.9 ns
+     - 30.6 ns
      -
    * - largest half-period change between neighbours
-     - 6.38 %, over 314 half-cycles
+     - 4.25 %, over 460 half-cycles
      - at most 10 %
-   * - off plates of bits 0 to 5 within 10 mV of 0.760 V
-     - 27.2 to 27.6 ns after the hop
+   * - off plates of bits 0 to 5 within 10 mV of 0.672 V
+     - 28.9 to 29.4 ns after the hop
      -
    * - highest off plate after the hop
-     - 1.068 V
+     - 0.879 V
      - at most 1.5 V
 
 .. figure:: hop_typ.png
@@ -309,7 +316,10 @@ typ, extracted:
    The coarse hop 63,110 to 64,60 at typ. ``make hop``, extracted.
 
 The LO keeps running through the hop with no missing or runt half-cycle. A
-fine step here is the model's own at the landing code, 73.4 kHz.
+fine step here is the model's own at the landing code, 71.1 kHz. After the
+excursion the frequency dips to 272 ppm below its final value and returns
+over some 25 ns, as the PMOS gates recover through their 22 kohm bias from
+the hop's lift of the tank common mode.
 
 Code search
 -----------
@@ -487,11 +497,15 @@ Firmware sequence
 Tracking
 --------
 
-At fixed codes the frequency rises with temperature at every corner, so a
-warming die needs a higher fine code. The drift row, at coarse 64 and fine
-64 from ``signoff run`` (stretch, extracted), reads 84.7 ppm/C at typ, 48.8
-at slow and 111.4 at fast, against a 40 ppm/C goal that it misses. The
-drift bench runs the corner's process and supply at 0 and at 70 C:
+At fixed codes the frequency falls with temperature at slow and rises at
+fast, so a warming die needs a lower fine code at slow and a higher one at
+fast. The drift row, at coarse 64 and fine 64 (stretch, extracted), reads
++0.2 ppm/C at typ, -29.6 at slow and +32.3 at fast, within its 40 ppm/C at
+every corner. The core runs at the edge of current limiting (0.5 mA at
+amplitude code 4), where its share of the drift, which rises with the tail
+current, roughly balances the inductor's loss, which pulls the frequency
+down by about 40 ppm/C. The drift bench runs the corner's process and
+supply at 0 and at 70 C:
 
 .. list-table::
    :header-rows: 1
@@ -501,28 +515,27 @@ drift bench runs the corner's process and supply at 0 and at 70 C:
      - 70 C
      - Drift
    * - typ
-     - 2.4146 GHz
-     - 2.4290 GHz
-     - +84.7 ppm/C
+     - 2.4208 GHz
+     - 2.4209 GHz
+     - +0.2 ppm/C
    * - slow
-     - 2.3655 GHz
-     - 2.3735 GHz
-     - +48.8 ppm/C
+     - 2.3636 GHz
+     - 2.3587 GHz
+     - -29.6 ppm/C
    * - fast
-     - 2.4716 GHz
-     - 2.4910 GHz
-     - +111.4 ppm/C
+     - 2.4837 GHz
+     - 2.4893 GHz
+     - +32.3 ppm/C
 
-The typ line is the signoff run's. The slow and fast lines are
-``signoff sim signoff/haltank.toml drift --corner C`` on the present design,
-extracted, which gave the signoff run's drift to the digit shown. The drift
-was not measured at other codes.
+Each line is ``signoff sim signoff/haltank.toml drift --corner C`` on the
+present design, extracted, which gave the signoff run's drift to the digit
+shown. The drift was not measured at other codes.
 
 Between searches firmware follows the drift with load, one fine code at a
 time, with coarse_in at the present coarse code. The error can come from
 the receiver's own frequency offset, or from the count of a fine-only
 search when the LO is free. A fine step is 26 to 32 ppm, so the drift takes
-one step about every 0.3 C at typ and fast and 0.5 C at slow. The search
+about one step a degree at slow and fast and almost none at typ. The search
 leaves fine anywhere in 32 to 95, so only 32 codes are sure to remain in
 the drift's direction. The table gives how far the LO moves over the whole 0 to
 70 C and how far the temperature can move before a coarse hop is needed,
@@ -540,28 +553,31 @@ of 2.44 GHz.
      - LO move, 0 to 70 C
      - Span with no hop
    * - typ
-     - 69.13 kHz
-     - 2.21 MHz, 907 ppm
-     - 84.7 ppm/C (3.0 codes/C)
-     - 5930 ppm, 14.5 MHz, 209 codes
-     - 10.7 C
+     - 71.51 kHz
+     - 2.29 MHz, 938 ppm
+     - +0.2 ppm/C (0.01 codes/C)
+     - 16 ppm, 0.04 MHz, 1 code
+     - all of 0 to 70 C
    * - slow
-     - 62.71 kHz
-     - 2.01 MHz, 822 ppm
-     - 48.8 ppm/C (1.9 codes/C)
-     - 3420 ppm, 8.3 MHz, 133 codes
-     - 16.9 C
+     - 64.27 kHz
+     - 2.06 MHz, 843 ppm
+     - -29.6 ppm/C (1.1 codes/C)
+     - 2070 ppm, 5.1 MHz, 79 codes
+     - 28.5 C
    * - fast
-     - 77.20 kHz
-     - 2.47 MHz, 1012 ppm
-     - 111.4 ppm/C (3.5 codes/C)
-     - 7800 ppm, 19.0 MHz, 246 codes
-     - 9.1 C
+     - 78.81 kHz
+     - 2.52 MHz, 1034 ppm
+     - +32.3 ppm/C (1.0 codes/C)
+     - 2260 ppm, 5.5 MHz, 70 codes
+     - 32.0 C
 
-The whole temperature range moves the LO by more than the fine range (127
-codes) at every corner, so tracking over 0 to 70 C takes several coarse
-hops. One coarse step is worth about 50 fine codes at coarse 64 (the hop
-record moved fine from 110 to 60).
+At typ the LO stays within one fine code from 0 to 70 C. At slow and fast
+the whole range moves it by 70 to 79 codes, more than the 32 that are sure
+to remain, so a die that warms or cools through most of the range needs one
+coarse hop. A hop is worth about 50 fine codes at coarse 64 (the hop record
+moved fine from 110 to 60), so after one hop at least 82 codes lie in the
+drift's direction, and one hop is enough from 0 to 70 C at every corner.
+Firmware keeps the hop in its sequence in every case.
 
 When fine reaches an end in the drift's direction (127 on a warming die, 0
 on a cooling one), firmware hops:
@@ -569,8 +585,8 @@ on a cooling one), firmware hops:
 1. Load coarse plus one on a warming die, or minus one on a cooling one,
    with fine_in at the landing code (about 50 codes back from the end at
    coarse 64, or the model's landing code). In the hop record (63 to 64 at
-   typ) the LO kept running, landed 0.55 fine steps from where it started
-   and held 40 ppm 4.9 ns later.
+   typ) the LO kept running, landed 0.27 fine steps from where it started
+   and held 40 ppm 30.6 ns later.
 2. Start a fine-only search with the channel's target when the LO is free.
    It keeps coarse and searches fine from 64, 8 windows or 4.1 ms, and the
    LO moves over the fine range meanwhile.
@@ -597,15 +613,16 @@ leaves out:
   and en, iref, amp and start-up are not modelled.
 - the common mode and the coarse plates. The model has one differential
   port, so the off plates' pumping after enable or a hop, and the hop's
-  1.9 % excursion, are not in it.
+  1.07 % excursion, are not in it.
 - the running core's large-signal capacitance. The frequency comes from the
   linear tank with the inductor's pull (and the few hundred ppm of the
-  limiting's harmonics), so the model reads high.
+  limiting's harmonics). At 0.5 mA the running core is a little lighter
+  than at its operating point, so the model reads low.
 - temperature inside the model, except through the inductor's series R
   (tc1 3.9e-3). The other parameters are taken at the corner's own
   temperature, but at the operating point, where the core changes by only
-  2.6 fF from 0 to 70 C. The running core's drift, which sets the measured
-  drift, is therefore absent.
+  2.7 fF from 0 to 70 C. The running core's share of the drift is
+  therefore absent.
 - the buffers and the LO outputs, and the power.
 - code changes in time. A code is an instance parameter, set for each run.
 
@@ -622,19 +639,19 @@ doc/model_typ.png (``make datasheet`` against ``make results``, typ, fine 64).
      - slow
      - fast
    * - step error at coarse 64
-     - 5.88 %
-     - 4.30 %
-     - 5.19 %
+     - 0.92 %
+     - 0.94 %
+     - 0.73 %
    * - frequency error at 64,0
-     - +0.72 %
-     - +0.22 %
-     - +0.84 %
+     - -0.38 %
+     - -0.59 %
+     - -0.32 %
    * - frequency error at coarse 0, 64 and 127 (fine 64)
-     - +1.73, +0.71, +0.18 %
+     - -0.07, -0.38, -0.40 %
      - not run
      - not run
 
-The model's step is high because the fine bank's small-signal full scale is
-3.6 % above what the running oscillator shows, and its frequency is high
-because the running core carries about 11 fF that the operating point does
-not (710.1 fF against 699.3 fF at 64,0, typ).
+The model's step comes out 0.7 to 0.9 % low and its frequency 0.3 to 0.6 %
+low. At 0.8 mA, where the running core carried about 11 fF more than at its
+operating point, the model read 0.2 to 0.8 % high and its step 4 to 6 %
+high.

@@ -183,8 +183,9 @@ point as its own case.
        11.2 steps high. The model was not the cause: the bank's common-mode
        load at twice the carrier stepped unevenly at 63 to 64, the
        voltage-limited core turned that into 0.72 fF, and the running step
-       came out 23 % short. The ground devices now grow with the bit, and
-       the hop lands 0.55 steps from the model's code, within 4.94.
+       came out 23 % short. The ground devices now grow with the bit. At
+       0.5 mA the hop waits until 36 ns, after the start's slow mode, and
+       lands 0.27 steps from the model's code, within 2.46.
      - make hop (doc/hop_typ.csv) at typ, and benches/coarse_common.sp.
    * - L4
      - serious
@@ -232,16 +233,17 @@ point as its own case.
        from its run folders, in the README.
    * - M2
      - serious
-     - Tracking at the present bias. The search leaves fine anywhere in 32
-       to 95, and the drift at fixed codes is 48.8 to 111.4 ppm/C, 1.9 to
-       3.5 fine codes a degree, so fine runs out in 9 to 17 C. A datasheet
-       that said no hop is needed would lose the channel as the die warms.
+     - Tracking at the new bias. The search leaves fine anywhere in 32 to
+       95. At slow, 26.8 ppm/C is about one fine code a degree, so from fine
+       95 at 0 C fine runs out at about 32 C. A datasheet that said no hop
+       is needed would lose the channel as the die warms.
      - The datasheet gives, for each corner, the span that needs no hop (32
        codes times the track step over the drift) and the firmware sequence
        for a hop: coarse by one, then the fine-only search with its range
        bits.
-     - The tracking table of doc/datasheet.rst, and the hop case of
-       tb/code_search_tb.sv.
+     - The tracking table of doc/datasheet.rst (at 0.5 mA: all of 0 to 70 C
+       at typ, 28.5 C at slow and 32.0 C at fast with no hop, and one hop
+       enough from 0 to 70 C), and the hop case of tb/code_search_tb.sv.
    * - M3
      - serious
      - Disabled current. A keeper that holds the tank with en low adds about

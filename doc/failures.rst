@@ -347,6 +347,24 @@ Operating point
   5 % (60.6 and 63.6 uA), which took 5 ppm/C off the gap between the two
   corners. The tail now runs 62.5 uA units at L = 1 um, 0.5 mA at code 4,
   with +0.2 ppm/C at typ.
+- The first hop run at 0.5 mA (`make hop`, typ, extracted, hop at 6 ns)
+  landed 7.64 fine steps above the frequency before the hop, against 2.46
+  steps allowed with the model's new step error of 0.92 %, and took 34.2 ns
+  to hold 40 ppm. The sweep bench at coarse 62 to 65 (fine 64) gave even
+  steps of 3.440, 3.495 and 3.458 MHz, so the hop itself was not short. The
+  frequency before the hop was still rising: at 64,64 and typ the sweep
+  bench read over 24 to 29 ns gave 383 ppm above its 1 to 6 ns reading, and
+  a run of the same deck to 30 ns with the slow nodes saved showed the
+  frequency rising by 174 ppm from 4 to 26 ns at a flat swing, while the
+  PMOS gates' cycle mean climbed from 61.9 to 65.3 mV towards pbias
+  (66.3 mV) through their 22 kohm, and the off plates of bits 0 to 5 fell by
+  8 mV. At 0.8 mA the same hop had held 40 ppm 4.9 ns after the hop, and
+  its frequency before the hop read 41 ppm above the 1 to 6 ns window. The
+  hop now waits until 36 ns, so the frequency
+  before it is read after that mode has decayed. The start itself still
+  sets the PMOS gates at pbias and does not take out their jump over the
+  first cycles, which stays with the frequency settling item in
+  signoff/pending.
 
 Model and its benches
 ---------------------

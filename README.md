@@ -63,31 +63,31 @@ The figures below come from one `signoff run signoff/haltank.toml`, the one in .
 
 | row | limit | typical | worst corner | bench | from |
 |---|---|---|---|---|---|
-| coverage, all caps on | at most 2.35 GHz | 2.2292 GHz (0 C), 2.2357 GHz (70 C) | 2.3032 GHz, fast 70 C | cover_on | extracted |
-| coverage, all caps off | at least 2.55 GHz | 2.6537 GHz (0 C), 2.6794 GHz (70 C) | 2.6115 GHz, slow 0 C | cover_off | extracted |
-| mean track step at coarse 64 | at most 90 kHz | 69.13 kHz | 77.20 kHz, fast | track | extracted |
+| coverage, all caps on | at most 2.35 GHz | 2.2275 GHz (0 C), 2.2216 GHz (70 C) | 2.2964 GHz, fast 0 C | cover_on | extracted |
+| coverage, all caps off | at least 2.55 GHz | 2.6724 GHz (0 C), 2.6828 GHz (70 C) | 2.6219 GHz, slow 0 C | cover_off | extracted |
+| mean track step at coarse 64 | at most 90 kHz | 71.51 kHz | 78.81 kHz, fast | track | extracted |
 | rollover step, smallest (20 mismatch samples a corner) | at least 0.5 LSB | 0.771 LSB | 0.762 LSB, fast | fine_dnl | extracted |
 | rollover step, largest (20 mismatch samples a corner) | at most 1.5 LSB | 1.251 LSB | 1.264 LSB, fast | fine_dnl | extracted |
 | fine full scale over largest coarse step | at least 2 | 2.59 | 2.30, slow | span | extracted |
-| start-up to 0.5 Vpp, all caps on | at most 40 ns | 3.2 ns (0 C), 3.7 ns (70 C) | 11.6 ns, slow 70 C | startup | extracted |
-| power at 64,64 | at most 4.6 mW | 1.49 mW | | lo | extracted |
-| LO swing at the driver input | at least 95 % of vdd | 104 % | | lo | extracted |
-| LO swing at the driver input, every corner | at least 90 % of vdd | 104 % | 101 %, fast | lo | extracted |
-| buffer self-bias phase margin | at least 45 deg | 76.3 deg | 76.3 deg, typ | buffer_loop | schematic |
-| buffer bias settling after enable | at most 40 ns | 3.2 ns | 3.2 ns, slow | buffer_start | schematic |
-| model's mean track step against the transistors' | within 10 % | 5.88 % | 5.88 %, typ (4.30 slow, 5.19 fast) | model | model against extracted |
+| start-up to 0.5 Vpp, all caps on | at most 40 ns | 2.4 ns (0 C), 4.6 ns (70 C) | 6.2 ns, slow 70 C | startup | extracted |
+| power at 64,64 | at most 4.6 mW | 1.17 mW | | lo | extracted |
+| LO swing at the driver input | at least 95 % of vdd | 103 % | | lo | extracted |
+| LO swing at the driver input, every corner | at least 90 % of vdd | 103 % | 100 %, fast | lo | extracted |
+| buffer self-bias phase margin | at least 45 deg | 81.1 deg | 78.3 deg, slow | buffer_loop | schematic |
+| buffer bias settling after enable | at most 40 ns | 4.8 ns | 5.3 ns, slow | buffer_start | schematic |
+| model's mean track step against the transistors' | within 10 % | 0.92 % | 0.94 %, slow (0.73 fast) | model | model against extracted |
 | decoder and code search testbench failures | 0 | 0 (RTL and gates) | | logic | RTL and gates |
 | decoder and code search outputs unknown after reset | 0 | 0 (RTL and gates) | | logic | RTL and gates |
 | worst setup slack of the routed logic, 5 % derate | at least 0 ns | | 2.786 ns, slow Liberty (4.566 fast) | flow | routed |
 | worst hold slack of the routed logic, 5 % derate | at least 0 ns | | 0.104 ns, fast Liberty (0.273 slow) | flow | routed |
 | routing violations of the logic | 0 | 0 | | flow | routed |
-| off coarse plate, plate to switch gate (own row) | at most 1.5 V | 1.161 V (0 C), 1.105 V (70 C) | 1.270 V, fast 0 C | cover_off | extracted |
-| model, all caps on (own row) | at most 2.35 GHz | 2.2373 GHz | | model_sweep | model |
-| model, all caps off (own row) | at least 2.55 GHz | 2.7120 GHz | | model_sweep | model |
-| model, mean track step at coarse 64 (own row) | at most 90 kHz | 73.19 kHz | | model_sweep | model |
-| model, smallest coarse step at fine 64 (own row) | above 0 MHz | 2.784 MHz | | model_sweep | model |
-| phase noise at 1 MHz, Leeson estimate (stretch) | at most -108 dBc/Hz | -115.8 dBc/Hz | -113.4 dBc/Hz, fast | pnoise | extracted |
-| drift at fixed codes (stretch) | at most 40 ppm/C | 84.7 ppm/C (2.4146 GHz at 0 C, 2.4290 GHz at 70 C) | 111.4 ppm/C, fast (48.8 slow) | drift | extracted |
+| off coarse plate, plate to switch gate (own row) | at most 1.5 V | 1.003 V (0 C), 0.942 V (70 C) | 1.124 V, fast 0 C | cover_off | extracted |
+| model, all caps on (own row) | at most 2.35 GHz | 2.2174 GHz | | model_sweep | model |
+| model, all caps off (own row) | at least 2.55 GHz | 2.6765 GHz | | model_sweep | model |
+| model, mean track step at coarse 64 (own row) | at most 90 kHz | 70.85 kHz | | model_sweep | model |
+| model, smallest coarse step at fine 64 (own row) | above 0 MHz | 2.709 MHz | | model_sweep | model |
+| phase noise at 1 MHz, Leeson estimate (stretch) | at most -108 dBc/Hz | -114.1 dBc/Hz | -111.3 dBc/Hz, fast | pnoise | extracted |
+| drift at fixed codes (stretch) | at most 40 ppm/C | +0.2 ppm/C (2.4208 GHz at 0 C, 2.4209 GHz at 70 C) | +32.3 ppm/C, fast (-29.6 slow) | drift | extracted |
 
 The run also checks three planted faults. tests/faults/fine_bank_divider_swapped.patch swaps the sizes of the fine bank's series and shunt MIMs, and fine_span must miss with it. tests/faults/coarse_bit6_on_bit5_driver.patch wires coarse bit 6's switch gate to bit 5's driver, and model_coarse_step must miss with it. tests/faults/range_bits_coarse_only.patch sets the code search's range bits only at codes 0,0 and 127,127, and logic_bench must miss with it. All three were caught. signoff/fine_array.toml plants a fourth, in the layout, which LVS must refuse. The off coarse plate row and the four rows on the model's sweep are the project's own, not the specification's. The first holds the coarse switches inside the lv devices' 1.5 V rating, and the others judge the model that the code search takes its constants from (see Model).
 
@@ -95,7 +95,7 @@ The span bench converts both steps to Hz with the typical tank at each end (0.58
 
 The rollover rows run 20 fixed-seed mismatch samples at each corner. Without mismatch (`signoff sim signoff/haltank.toml fine_dnl --corner typ --samples 0`) the rollover steps lie between 0.936 and 1.067 LSB at typ.
 
-The lo bench also prints the figures that guard the headroom and the device limits. At the operating point the fixed tail unit keeps 274 mV of V_SD over its V_DS,sat at typ and 92 mV at slow. The fine units' gates peak at 1.28 V at typ and 1.36 V at fast. At the operating point with en low the IP draws 136 uA at typ (121 uA slow, 164 uA fast), which is the reference branch, the PMOS gate replica, the bias dividers and the coarse bank's rest follower.
+The lo bench also prints the figures that guard the headroom and the device limits. At the operating point the fixed tail unit keeps 319 mV of V_SD over its V_DS,sat at typ and 139 mV at slow. The fine units' gates peak at 1.22 V at typ and 1.31 V at fast. At the operating point with en low the IP draws 148.7 uA at typ (133.8 uA slow, 175.4 uA fast), within the 192 uA that the design review allows at fast (case M3). It is the reference branch, the PMOS gate replica, the keeper that feeds the tail half a unit (about 31 uA) while en is low, the bias dividers and the coarse bank's rest follower. Before the keeper and the smaller replica it was 136, 121 and 164 uA.
 
 The stretch rows are estimates and gate nothing. The phase noise is a Leeson estimate: the carrier and swing come from the transient, the tank's Q and parallel resistance from a .noise run with the core off (where the output noise is 4kT Re Z), and the noise factor from a .noise run at the running bias, as the share of the inductor's loss in the total. At slow the frequency falls with temperature, close to the inductor's own pull of about 40 ppm/C, and at fast it rises. The next section gives the cause.
 
@@ -149,24 +149,24 @@ Code 4 now gives 0.5 mA, the edge of current limiting, where the swing follows t
 
 ### Coarse hop at typical
 
-Firmware moves coarse by one and then searches the fine code alone, and the hop from 63 to 64 flips all seven coarse bits. benches/hop.sp starts the oscillator settled at 63,110 and at 6 ns changes the codes to 64 and the model's landing code, fine 60, the fine code at coarse 64 whose model frequency is nearest that of 63,110 (`landing_fine` in tools/model.py, from model_sweep's parameters at typ). Every code pin steps with a 50 ps edge through its 1 kohm, as the code sources of benches/osc_pins.sp now allow. The run goes on to 66 ns at the 1.5 ps step and records the tank voltage, the code pins and both plates of bits 0 to 5. The codes and the hop time are read back from the pins.
+Firmware moves coarse by one and then searches the fine code alone, and the hop from 63 to 64 flips all seven coarse bits. benches/hop.sp starts the oscillator settled at 63,110 and at 36 ns changes the codes to 64 and the model's landing code, fine 60, the fine code at coarse 64 whose model frequency is nearest that of 63,110 (`landing_fine` in tools/model.py, from model_sweep's parameters at typ). Every code pin steps with a 50 ps edge through its 1 kohm, as the code sources of benches/osc_pins.sp now allow. The run goes on to 96 ns at the 1.5 ps step and records the tank voltage, the code pins and both plates of bits 0 to 5. The codes and the hop time are read back from the pins.
 
 The code sources keep their DC level unless a deck sets hop_at, and benches/osc_start.sp keeps the hop out of its settling passes. cover_off at typ, 0 C wrote the same osc0.txt, byte for byte, before and after this change (2.653666 GHz). A hop at 2 ns, inside the 4 ns settling passes, left the passes' readings and the run's crossings before 2 ns exactly as with the hop at 6 ns.
 
-`make hop` runs model_sweep and then the hop through `signoff sim`, and tools/hop.py writes doc/hop_typ.csv and doc/hop_typ.png. It reads the frequency before the hop over the whole cycles of the last 3 ns before it, because the first cycles of the run still carry the start's own mode (1 to 6 ns reads 41 ppm higher). The frequency after is the mean over the last 40 cycles. A fine step is the model's own at the landing code, 73.4 kHz, and the landing must lie within 2 fine steps plus the model bench's step error at typ (5.88 %) times the 50 codes moved. From `make hop`, that is `signoff sim signoff/haltank.toml hop --corner typ --at fine_after=60` (extracted fine array, other blocks schematic):
+`make hop` runs model_sweep and then the hop through `signoff sim`, and tools/hop.py writes doc/hop_typ.csv and doc/hop_typ.png. It reads the frequency before the hop over the whole cycles of the last 3 ns before it. The hop waits 36 ns because the run's frequency still rises after the start as the PMOS gates return to pbias (see Simulation settings): from 1 ns to the hop it reads 108 ppm below the last 3 ns, and a hop at 6 ns, read over 3 to 6 ns, landed 7.64 steps high against a settled frequency after it. The frequency after is the mean over the last 40 cycles. A fine step is the model's own at the landing code, 71.1 kHz, and the landing must lie within 2 fine steps plus the model bench's step error at typ (0.92 %) times the 50 codes moved. From `make hop`, that is `signoff sim signoff/haltank.toml hop --corner typ --at fine_after=60` (extracted fine array, other blocks schematic):
 
 | figure | value | limit |
 |---|---|---|
-| frequency before, 3 to 6 ns | 2.422030 GHz | |
-| frequency after, last 40 cycles | 2.422070 GHz | |
-| landing | +0.55 fine steps (+17 ppm) | within 4.94 steps |
-| largest excursion, 4-cycle mean | +1.90 % at 0.77 ns after the hop | |
-| from the hop until f holds within 40 ppm | 4.9 ns | |
-| largest half-period change between neighbours | 6.38 %, over 314 half-cycles | at most 10 % |
-| off plates of bits 0 to 5 within 10 mV of 0.760 V | 27.2 to 27.6 ns after the hop | |
-| highest off plate after the hop | 1.068 V | at most 1.5 V |
+| frequency before, 33 to 36 ns | 2.423858 GHz | |
+| frequency after, last 40 cycles | 2.423839 GHz | |
+| landing | -0.27 fine steps (-8 ppm) | within 2.46 steps |
+| largest excursion, 4-cycle mean | +1.07 % at 0.49 ns after the hop | |
+| from the hop until f holds within 40 ppm | 30.6 ns | |
+| largest half-period change between neighbours | 4.25 %, over 460 half-cycles | at most 10 % |
+| off plates of bits 0 to 5 within 10 mV of 0.672 V | 28.9 to 29.4 ns after the hop | |
+| highest off plate after the hop | 0.879 V | at most 1.5 V |
 
-The LO keeps running through the hop, with no missing or runt half-cycle, and lands within a fine step of the frequency before it. The seven coarse pins cross mid-level within 0.1 ps of each other and the fine pins within 11 ps, yet the frequency rises by up to 1.9 % over the next cycles and comes back within 1 % after 1.2 ns and within 0.1 % after 2.8 ns. We read the excursion as the time bit 6 takes to come on: its plates start at their off level, near 0.76 V, so its switches conduct weakly until the ground devices have pulled the plates to 0 V. Bit 6's plates were not saved in the run, so this is not traced node by node, but the larger ground devices cut the excursion from 4.8 to 1.9 % and the settling from 8.9 to 4.9 ns. The run took 9.0 minutes on one thread, 459 s of it the measured transient, beside other simulations.
+The LO keeps running through the hop, with no missing or runt half-cycle, and lands within a fine step of the frequency before it. The seven coarse pins cross mid-level within 0.1 ps of each other, yet the frequency rises by up to 1.07 % over the next cycles and comes back within 1 % after 0.9 ns and within 0.1 % after 1.3 ns. We read the excursion as the time bit 6 takes to come on, as at 0.8 mA, where it was 1.9 %: its plates start at their off level, so its switches conduct weakly until the ground devices have pulled the plates to 0 V. Bit 6's plates were not saved in the run, so this is not traced node by node. After the excursion the frequency dips to 272 ppm below its final value at 6.3 ns and returns over some 25 ns, as the hop's lift of the tank common mode (0.345 to 0.360 V for 2 ns) reaches the PMOS gates, which recover through their 22 kohm; at 0.8 mA the frequency held 40 ppm 4.9 ns after the hop. The run took 794 s of measured transient on one thread, beside other simulations.
 
 The first run of the hop, on the bank before its ground devices grew with the bit, landed 11.2 fine steps high (+340 ppm), with an excursion of 4.8 % and 8.9 ns to 40 ppm. The oscillator alone at fixed codes showed that the running step from 63 to 64 was 23 % short of its neighbours, although the bank alone steps evenly at small and at large signal. doc/failures.rst gives the cause, the bank's common-mode load, and the fix.
 
@@ -198,7 +198,7 @@ doc/model_typ.png also carries the transistor points of doc/sweep_typ.csv, the `
 
 Every oscillator bench starts at the oscillator's steady state, as benches/osc_start.sp sets it up, and reads its frequency from interpolated zero crossings of v(xdut.tp) - v(xdut.tn) over 1 to 6 ns of a run at a 1.5 ps maximum step (tools/freq.py). Before that run come two settling passes at a 6 ps step. The first, 4 ns from the operating point with en high, gives the running levels: the tank's common mode and amplitude, the tail mirror's gate line, the buffers' self-bias and the tail's own nodes. The second, 4 ns from those levels, measures how far each slow node jumps over its first two cycles, and the run's start takes that jump out. Each slow node is started where it settles: the PMOS gates at pbias, the bank nodes at their DC level, an off coarse plate at rest plus 0.67 of the tank's single-ended amplitude, and the gate line and the buffers at the second pass's last four cycles. The run's differential kick, 70 mV scaled by the second pass's swing over its last four cycles against its first two, holds about the tank's final energy in the inductor. It is centred on the running common mode less the common mode's own jump in the second pass, and each AC-coupled node starts at its share of the kick. Each run of a two-run deck (track, drift) starts from the nominal 70 mV, which the deck keeps before its first analysis, so the two runs start alike. The start-up bench starts from the operating point with en low and a 1 mV offset, raises en at 1 ns with a 50 ps edge and runs 18 ns at a 3 ps maximum step, because the swing's envelope and not its phase sets the start-up time. Every simulation uses ngspice's KLU solver. On cover_off at typ, 0 C, run directly in ngspice with four runs side by side, it took 208 CPU-seconds against the default sparse solver's 405, with the same frequency to 0.001 ppm. In .ci/run, with eight runs sharing the cores, the oscillator runs gained less (see below). The noise runs of pnoise switch back to the sparse solver, because ngspice has no noise analysis on KLU.
 
-The first cut started every run with a 0.2 V offset held across the inductor, whose 9 ohm DC path turned it into 22 mA and about seven times the tank's final energy. The first cycles then swung 1.7 V and left every coupling capacitor away from its settled level, so the 3 to 9 ns window read 0.33 % high. doc/failures.rst gives the runs that found this. Two slow processes remain in the design. The swing relaxes to its current limit over some 3 ns, with the tail mirror's gate line, which the tail's ripple reaches through the units' drains. The off coarse plates pump up from rest with a time constant of 15 to 20 ns at typ, so the measured run starts them at their running level (see Coarse plate bias). The start before the present one, a single 8 ns settling run at 4 ps and a measured run read over 8.5 to 13.5 ns, started the tail's own nodes at their DC levels, and every slow node jumped over its first cycles; cover_off at typ, 0 C read 164 ppm above its 24 to 29 ns value, and each oscillator run cost about 300 CPU-seconds in .ci/run (doc/failures.rst).
+The first cut started every run with a 0.2 V offset held across the inductor, whose 9 ohm DC path turned it into 22 mA and about seven times the tank's final energy. The first cycles then swung 1.7 V and left every coupling capacitor away from its settled level, so the 3 to 9 ns window read 0.33 % high. doc/failures.rst gives the runs that found this. Two slow processes remain in the design. The swing relaxes to its current limit over some 3 ns, with the tail mirror's gate line, which the tail's ripple reaches through the units' drains. The off coarse plates pump up from rest with a time constant of 15 to 20 ns at typ, so the measured run starts them at their running level (see Coarse plate bias). At 0.5 mA a third shows in the frequency: the PMOS gates' return to pbias through their 22 kohm, about 13 ns. The start sets the gates at pbias, but over the first cycles their cycle mean drops some 5 mV below it, and the frequency follows their return. At 64,64 and typ the sweep bench read over 24 to 29 ns gave 2.423502 GHz against 2.422575 GHz over 1 to 6 ns (+383 ppm), and a run of the same deck to 30 ns with the slow nodes saved showed the gates' mean climbing from 61.9 to 65.3 mV (pbias 66.3 mV) while the frequency rose by 174 ppm from 4 to 26 ns at a flat swing (doc/failures.rst, Operating point). This is part of the frequency settling item in signoff/pending. The start before the present one, a single 8 ns settling run at 4 ps and a measured run read over 8.5 to 13.5 ns, started the tail's own nodes at their DC levels, and every slow node jumped over its first cycles; cover_off at typ, 0 C read 164 ppm above its 24 to 29 ns value, and each oscillator run cost about 300 CPU-seconds in .ci/run (doc/failures.rst).
 
 `make settle-check` runs cover_off and track at each corner twice, once as signoff runs them and once read over 24 to 29 ns, and a 120 ns start-up at codes 64,64 and a 1.5 ps step that gives the time after enable until the frequency holds within 40 ppm. It writes doc/settle_check.csv.
 
@@ -244,22 +244,22 @@ The model bench runs the transistors at 64,0 and 64,127 with the settled start o
 
 | corner | C_fixed | net conductance | I_max | V_k | model at 64,0 | transistors at 64,0 | model step | transistors' step | step error |
 |---|---|---|---|---|---|---|---|---|---|
-| typ | 459.86 fF | -3.835 mS | 0.801 mA | 0.209 V | 2.4439 GHz | 2.4265 GHz | 73.189 kHz | 69.127 kHz | 5.88 % |
-| slow | 482.71 fF | -4.030 mS | 0.758 mA | 0.188 V | 2.3747 GHz | 2.3696 GHz | 65.400 kHz | 62.707 kHz | 4.30 % |
-| fast | 437.64 fF | -3.514 mS | 0.831 mA | 0.236 V | 2.5172 GHz | 2.4962 GHz | 81.206 kHz | 77.198 kHz | 5.19 % |
+| typ | 475.10 fF | -2.596 mS | 0.500 mA | 0.193 V | 2.4180 GHz | 2.4273 GHz | 70.851 kHz | 71.510 kHz | 0.92 % |
+| slow | 496.04 fF | -2.876 mS | 0.485 mA | 0.169 V | 2.3539 GHz | 2.3679 GHz | 63.667 kHz | 64.267 kHz | 0.94 % |
+| fast | 454.20 fF | -2.277 mS | 0.510 mA | 0.224 V | 2.4865 GHz | 2.4946 GHz | 78.233 kHz | 78.807 kHz | 0.73 % |
 
-The model reads 0.22 to 0.85 % high in frequency and 4.3 to 5.9 % high in step, within the 10 % of model_step at every corner. Both errors come from taking the blocks at their operating point. At typ the transistors' two frequencies, through the same equation, imply 710.1 fF at 64,0 and a fine full scale of 5.116 fF, against the model's 699.3 fF and 5.298 fF. The running core carries the extra capacitance (see Temperature drift), and the fine bank's small-signal full scale is 3.6 % above what the running oscillator shows. Each bench run takes about 1.8 minutes and 3 CPU-minutes, most of it the two transistor transients.
+At 0.5 mA the model reads 0.32 to 0.59 % low in frequency and 0.7 to 0.9 % low in step, within the 10 % of model_step at every corner. Both errors come from taking the blocks at their operating point. At 0.8 mA the running core carried about 11 fF more than at its operating point, and the model read 0.22 to 0.85 % high in frequency and 4.3 to 5.9 % high in step. At the edge of current limiting the running core no longer carries that excess, and the model's operating-point tank comes out a little heavier than the running one. Each bench run takes about 1.8 minutes and 3 CPU-minutes, most of it the two transistor transients.
 
 The model_sweep bench runs the same parameter runs and the model alone over the whole coarse range at fine 64, the whole fine range at coarse 64, and codes 0,0 and 127,127, at typ. It takes about a minute. Four rows of the project's own judge the model with it, because the code search takes its constants from the model: all on at most 2.35 GHz, all off at least 2.55 GHz, the mean track step at most 90 kHz, and every coarse step above zero. From `signoff sim signoff/haltank.toml model_sweep --corner typ`:
 
 | figure | model at typ |
 |---|---|
-| all off, 0,0 | 2.7120 GHz |
-| all on, 127,127 | 2.2373 GHz |
-| mean track step at coarse 64 | 73.189 kHz |
-| smallest and largest coarse step at fine 64 | 2.784 and 4.846 MHz |
+| all off, 0,0 | 2.6765 GHz |
+| all on, 127,127 | 2.2174 GHz |
+| mean track step at coarse 64 | at most 90 kHz | 71.51 kHz | 78.81 kHz, fast | track | extracted |
+| smallest and largest coarse step at fine 64 | 2.709 and 4.658 MHz |
 
-The model's fine steps at coarse 64 run from 67.6 to 79.3 kHz and its rollovers from 0.933 to 1.074 LSB, as the bank's own .ac gives them. The run also checks the planted fault tests/faults/coarse_bit6_on_bit5_driver.patch, which wires coarse bit 6's switch gate to bit 5's driver. Bit 6 then switches with bit 5, the step from 63 to 64 reverses, and model_coarse_step must miss (it read -217.2 MHz at typ on a patched copy). model_step cannot see such a slip, because the model's bank runs and its transistor runs read the same netlist.
+The model's fine steps at coarse 64 run from 65.5 to 76.7 kHz and its rollovers from 0.932 to 1.072 LSB, as the bank's own .ac gives them (`make datasheet`, typ). The run also checks the planted fault tests/faults/coarse_bit6_on_bit5_driver.patch, which wires coarse bit 6's switch gate to bit 5's driver. Bit 6 then switches with bit 5, the step from 63 to 64 reverses, and model_coarse_step must miss (it read -217.2 MHz at typ on a patched copy). model_step cannot see such a slip, because the model's bank runs and its transistor runs read the same netlist.
 
 ## Code search
 
