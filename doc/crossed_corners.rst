@@ -9,13 +9,13 @@ fs, and the passive corners wcs and bcs. We ran the short benches of each
 block once at the crossings that the locked corners leave out. These runs are
 outside CI and gate nothing, and the locked corners are unchanged.
 
-Every figure here is from the final design: the drawn fine array extracted,
-and the coarse bank with its rest-biased off plates. The oscillator benches
-then started from one 8 ns settling run and read 8.5 to 13.5 ns; the table
-has not been rerun with their present start (two settling passes, read from
-1 ns), which moves the frequencies at the locked corners by up to a few
-hundred ppm. The first cut's runs, and what they found, are summarised
-at the end.
+Every figure here is from the present design: the core at 0.5 mA (amplitude
+code 4), the drawn fine array extracted, and the coarse bank with its
+rest-biased off plates. The oscillator benches start as signoff runs them
+(two settling passes, read over 1 to 6 ns), whose window reads 200 to
+580 ppm below the same run read over 24 to 29 ns at the locked corners
+(doc/settle_check.csv), about a twentieth of the coverage margins below. The
+first cut's runs, and what they found, are summarised at the end.
 
 Crossings
 ---------
@@ -108,18 +108,18 @@ bcs, ff with wcs) the worse supply was not clear beforehand. The span bench
 moves the banks by less than 1 fF between 1.08 and 1.32 V, while the core's
 swing grows with the supply, so coverage runs at both supplies there:
 
-- All-on at ss, bcs, 70 C is worse at 1.08 V (2.3425 GHz, against 2.3351 GHz
+- All-on at ss, bcs, 70 C is worse at 1.08 V (2.3270 GHz, against 2.3190 GHz
   at 1.32 V).
-- All-off at ff, wcs, 0 C is worse at 1.32 V (2.5593 GHz, against 2.5662 GHz
+- All-off at ff, wcs, 0 C is worse at 1.32 V (2.5773 GHz, against 2.5837 GHz
   at 1.08 V). The larger swing at the higher supply adds capacitance.
 
 Results
 -------
 
 doc/crossed_corners.csv holds every figure with its limit and verdict, from
-one `make crossed` run of all ten crossings (51 runs, 110.8 CPU-minutes,
-43.1 minutes of wall time on a machine shared with three to six other
-simulations). Every locked row that these benches print is met at every
+one `make crossed` run of all ten crossings at 0.5 mA (51 runs,
+38.2 CPU-minutes, 12.8 minutes of wall time on a machine shared with the
+settling check, the hop run and the model's benches). Every locked row that these benches print is met at every
 crossing, and so are the design's own bounds.
 
 .. list-table::
@@ -131,19 +131,19 @@ crossing, and so are the design's own bounds.
      - Crossing
    * - coverage_all_on
      - at most 2.35 GHz
-     - 2.3425 GHz
+     - 2.3270 GHz
      - ss_bcs_hot_low
    * - coverage_all_off
      - at least 2.55 GHz
-     - 2.5593 GHz
+     - 2.5773 GHz
      - ff_wcs_cold_high
    * - startup
      - at most 40 ns
-     - 6.33 ns
-     - fs_typ_hot_low
+     - 5.08 ns
+     - sf_typ_hot_low
    * - function_drive
      - at least 90 % of vdd
-     - 100.7 %
+     - 96.6 %
      - ss_bcs_hot_low
    * - fine_span
      - at least 2
@@ -159,40 +159,43 @@ crossing, and so are the design's own bounds.
      - ff_bcs_hot_low
    * - buffer_stability
      - at least 45 deg
-     - 75.2 deg
-     - ss_wcs_cold_high
+     - 78.4 deg
+     - sf_typ_cold_low
    * - buffer_startup
      - at most 40 ns
-     - 3.60 ns
+     - 6.10 ns
      - ff_wcs_cold_low
    * - coarse_plate_rating
      - at most 1.5 V
-     - 1.297 V
+     - 1.135 V
      - ff_wcs_cold_high
    * - tail V_SD over V_DS,sat
      - at least 50 mV
-     - 102 mV
+     - 144 mV
      - ss_bcs_hot_low
    * - fine unit gate peak
      - at most 1.5 V
-     - 1.413 V
+     - 1.353 V
      - ss_wcs_cold_high
 
 The README's results table gives the same rows at the locked corners.
 coarse_plate_rating is a row of the project's own configuration, and the last
 two rows are design bounds that only this table holds (the tail's headroom
 and the lv devices' 1.5 V rating). Power is specified at typ only, and the
-crossings draw 1.25 to 1.65 mW against its 4.6 mW limit.
+crossings draw 0.93 to 1.28 mW against its 4.6 mW limit.
 
 Both coverage ends sit closer to their limits at the crossings than at the
-locked corners, each with about 0.3 % to spare. The thinner oxide of ff adds
-gate capacitance in the core pair and the fine units, and wcs adds 10 % to
-the MIMs, so ff with wcs is the heaviest tank. The slow corner pairs wcs with
-the thicker oxide of ss, which partly cancels (2.6024 GHz all off at ss, wcs,
-1.32 V, 0 C). In the same way ss with bcs is the lightest tank. The window
-between the lightest all-on tank and the heaviest all-off tank is
-2.5593/2.3425 = 1.093 against the 2.55/2.35 = 1.085 that the limits need, so
-there is little left to trade between the two ends.
+locked corners, each with about 1 % to spare (at 0.8 mA it was about
+0.3 %). The thinner oxide of ff adds gate capacitance in the core pair and
+the fine units, and wcs adds 10 % to the MIMs, so ff with wcs is the
+heaviest tank. The slow corner pairs wcs with the thicker oxide of ss, which
+partly cancels (2.6154 GHz all off at ss, wcs, 1.32 V, 0 C). In the same way
+ss with bcs is the lightest tank. The window between the lightest all-on
+tank and the heaviest all-off tank is 2.5773/2.3270 = 1.108 against the
+2.55/2.35 = 1.085 that the limits need. It was 1.093 at 0.8 mA. We read the
+wider window as the running core's capacitance moving less with supply and
+process at the edge of current limiting; it was not split by block at the
+crossings.
 
 The first cut
 -------------

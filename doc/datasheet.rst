@@ -219,12 +219,12 @@ Enable, disable and the coarse hop
 ----------------------------------
 
 After enable at codes 64,64 the frequency comes within 40 ppm of its final
-value (the mean of a 120 ns run's last 40 cycles) as below. Enable lifts the
-tank's common mode by about 0.4 V, the coupling capacitors carry it to the
-PMOS gates, and their 22 kohm bias recovers with a time constant near 13 ns.
-From ``make settle-check`` (doc/settle_check.csv), extracted, 120 ns runs at a
-1.5 ps step. The record was made before the coarse bank's ground devices
-grew with the bit, and was not run again.
+value (the mean of a 120 ns run's last 40 cycles) as below. While en is low
+the keeper holds the tank's common mode near its running level; after
+enable the PMOS gates' 22 kohm bias recovers from the remaining lift with a
+time constant near 13 ns. From ``make settle-check``
+(doc/settle_check.csv), extracted, 120 ns runs at a 1.5 ps step; the
+1000 ppm time and the movement are read cycle by cycle from the same runs.
 
 .. list-table::
    :header-rows: 1
@@ -232,23 +232,22 @@ grew with the bit, and was not run again.
    * - Corner
      - Within 1000 ppm
      - Within 40 ppm
-     - Movement between 80 to 100 ns and 100 to 121 ns
+     - Movement between 80 to 100 ns and 100 to 120 ns
    * - typ, 27 C
-     - 25.5 ns
-     - 64.7 ns
-     - -7.6 ppm
+     - 18.3 ns
+     - 36.0 ns
+     - -5.8 ppm
    * - slow, 0 C
-     - 46.3 ns
-     - 95.3 ns
-     - -80 ppm
+     - 20.0 ns
+     - 49.2 ns
+     - +1.7 ppm
    * - fast, 70 C
-     - 15.7 ns
-     - 59.4 ns
-     - +3.3 ppm
+     - 16.5 ns
+     - 33.0 ns
+     - -4.4 ppm
 
-At slow the frequency is still moving at the end of the run, so 95.3 ns is
-not a final figure. A search started a few microseconds after enable does
-not see this settling.
+A search started a few microseconds after enable does not see this
+settling.
 
 With en low the IP draws the current below at its operating point. It is the
 reference branch, the PMOS gate replica, the keeper (half a tail unit,
@@ -529,7 +528,12 @@ supply at 0 and at 70 C:
 
 Each line is ``signoff sim signoff/haltank.toml drift --corner C`` on the
 present design, extracted, which gave the signoff run's drift to the digit
-shown. The drift was not measured at other codes.
+shown. The bench reads each frequency over 1 to 6 ns of its run, where the
+oscillator is still settling by a few hundred ppm, more at 0 C than at
+70 C. Read over 24 to 29 ns (``--at read_from=24n --at run_stop=29n``) the
+drift is -5.9 ppm/C at typ, -35.3 at slow and +26.4 at fast, so a settled
+LO drifts by about 6 ppm/C less than the table gives, and still within
+40 ppm/C at every corner. The drift was not measured at other codes.
 
 Between searches firmware follows the drift with load, one fine code at a
 time, with coarse_in at the present coarse code. The error can come from
@@ -573,18 +577,22 @@ of 2.44 GHz.
 
 At typ the LO stays within one fine code from 0 to 70 C. At slow and fast
 the whole range moves it by 70 to 79 codes, more than the 32 that are sure
-to remain, so a die that warms or cools through most of the range needs one
+to remain, so a die that warms or cools through most of the range needs a
 coarse hop. A hop is worth about 50 fine codes at coarse 64 (the hop record
 moved fine from 110 to 60), so after one hop at least 82 codes lie in the
-drift's direction, and one hop is enough from 0 to 70 C at every corner.
-Firmware keeps the hop in its sequence in every case.
+drift's direction, and with the table's drift one hop is enough from 0 to
+70 C at every corner. The settled drift at slow, 35.3 ppm/C (1.34 codes/C,
+94 codes over the range), can take a second hop near 61 C when a search at
+0 C left fine at 32. Firmware keeps the hop in its sequence in every case.
 
-When fine reaches an end in the drift's direction (127 on a warming die, 0
-on a cooling one), firmware hops:
+The drift's sign differs between corners (the frequency falls with
+temperature at slow and rises at fast), so firmware follows the code and
+not the temperature. When fine reaches an end, firmware hops:
 
-1. Load coarse plus one on a warming die, or minus one on a cooling one,
-   with fine_in at the landing code (about 50 codes back from the end at
-   coarse 64, or the model's landing code). In the hop record (63 to 64 at
+1. Load coarse plus one when fine has reached 127 (the LO must still slow
+   down), or coarse minus one when fine has reached 0 (it must still speed
+   up), with fine_in at the landing code (about 50 codes back from the end
+   at coarse 64, or the model's landing code). In the hop record (63 to 64 at
    typ) the LO kept running, landed 0.27 fine steps from where it started
    and held 40 ppm 30.6 ns later.
 2. Start a fine-only search with the channel's target when the LO is free.

@@ -242,8 +242,9 @@ point as its own case.
        for a hop: coarse by one, then the fine-only search with its range
        bits.
      - The tracking table of doc/datasheet.rst (at 0.5 mA: all of 0 to 70 C
-       at typ, 28.5 C at slow and 32.0 C at fast with no hop, and one hop
-       enough from 0 to 70 C), and the hop case of tb/code_search_tb.sv.
+       at typ, 28.5 C at slow and 32.0 C at fast with no hop; one hop from
+       0 to 70 C with the row's drift, and a second possible at slow with
+       the drift read late), and the hop case of tb/code_search_tb.sv.
    * - M3
      - serious
      - Disabled current. A keeper that holds the tank with en low adds about
@@ -251,9 +252,9 @@ point as its own case.
        164 uA at fast, while a smaller replica takes some of it back.
      - The bound is today's worst plus the keeper's own current, 192 uA at
        fast, recorded at each corner. A power-down mode is later work.
-     - The lo bench's disabled_ua at each corner: 148.7 uA at typ, 133.8 at
-       slow and 175.4 at fast (`signoff sim signoff/haltank.toml lo
-       --corner C`, extracted).
+     - The lo bench's disabled_ua at each corner: 148.6 uA at typ, 133.8 at
+       slow and 175.4 at fast (`signoff run signoff/haltank.toml`,
+       extracted).
    * - M4
      - serious
      - The recorded bias attempts predate the settled start and the
@@ -282,6 +283,6 @@ point as its own case.
        The drift rises with the current at both the slow and the fast
        corner, so 0.5 mA is where the two corners meet at about equal and
        opposite figures.
-     - The drift stretch row at three corners, -29.6, +0.2 and +32.3 ppm/C
-       at slow, typ and fast (`signoff sim signoff/haltank.toml drift
-       --corner C`, extracted), with the attempts in doc/failures.rst.
+     - The drift stretch row at three corners in `signoff run
+       signoff/haltank.toml` (extracted): -29.6, +0.2 and +32.3 ppm/C at
+       slow, typ and fast, with the attempts in doc/failures.rst.

@@ -365,6 +365,13 @@ Operating point
   sets the PMOS gates at pbias and does not take out their jump over the
   first cycles, which stays with the frequency settling item in
   signoff/pending.
+- At 0.5 mA `make settle-check` found every window frequency low against the
+  same run read over 24 to 29 ns: 200 to 250 ppm at 70 C and 230 to 580 ppm
+  elsewhere, where at 0.8 mA seven of the twelve had held 100 ppm. The
+  track steps still held within 0.33 %. The window reads lower at 0 C than
+  at 70 C, so the drift row, read in the window, comes out more positive
+  than the settled drift (README, Simulation settings). The start is
+  unchanged and the item stays in signoff/pending.
 
 Model and its benches
 ---------------------

@@ -95,11 +95,11 @@ The span bench converts both steps to Hz with the typical tank at each end (0.58
 
 The rollover rows run 20 fixed-seed mismatch samples at each corner. Without mismatch (`signoff sim signoff/haltank.toml fine_dnl --corner typ --samples 0`) the rollover steps lie between 0.936 and 1.067 LSB at typ.
 
-The lo bench also prints the figures that guard the headroom and the device limits. At the operating point the fixed tail unit keeps 319 mV of V_SD over its V_DS,sat at typ and 139 mV at slow. The fine units' gates peak at 1.22 V at typ and 1.31 V at fast. At the operating point with en low the IP draws 148.7 uA at typ (133.8 uA slow, 175.4 uA fast), within the 192 uA that the design review allows at fast (case M3). It is the reference branch, the PMOS gate replica, the keeper that feeds the tail half a unit (about 31 uA) while en is low, the bias dividers and the coarse bank's rest follower. Before the keeper and the smaller replica it was 136, 121 and 164 uA.
+The lo bench also prints the figures that guard the headroom and the device limits. At the operating point the fixed tail unit keeps 319 mV of V_SD over its V_DS,sat at typ and 139 mV at slow. The fine units' gates peak at 1.22 V at typ and 1.31 V at fast. At the operating point with en low the IP draws 148.6 uA at typ (133.8 uA slow, 175.4 uA fast), within the 192 uA that the design review allows at fast (case M3). It is the reference branch, the PMOS gate replica, the keeper that feeds the tail half a unit (about 31 uA) while en is low, the bias dividers and the coarse bank's rest follower. Before the keeper and the smaller replica it was 136, 121 and 164 uA.
 
 The stretch rows are estimates and gate nothing. The phase noise is a Leeson estimate: the carrier and swing come from the transient, the tank's Q and parallel resistance from a .noise run with the core off (where the output noise is 4kT Re Z), and the noise factor from a .noise run at the running bias, as the share of the inductor's loss in the total. At slow the frequency falls with temperature, close to the inductor's own pull of about 40 ppm/C, and at fast it rises. The next section gives the cause.
 
-The crossings of supply, temperature and process that the locked corners leave out (ss cold at 1.32 V, ff hot at 1.08 V, sf and fs at both ends, and the passives set against the transistors) were run outside CI by `make crossed` on the final design, with the earlier start of the oscillator benches (one settling run, read over 8.5 to 13.5 ns). Every row and design bound was met at all ten crossings, with about 0.3 % to spare at both coverage ends (all on 2.3425 GHz at ss, bcs, 1.08 V, 70 C, all off 2.5593 GHz at ff, wcs, 1.32 V, 0 C). doc/crossed_corners.rst gives the outcome.
+The crossings of supply, temperature and process that the locked corners leave out (ss cold at 1.32 V, ff hot at 1.08 V, sf and fs at both ends, and the passives set against the transistors) were run outside CI by `make crossed` on the present design at 0.5 mA, with the present start. Every row and design bound was met at all ten crossings, with about 1 % to spare at both coverage ends (all on 2.3270 GHz at ss, bcs, 1.08 V, 70 C, all off 2.5773 GHz at ff, wcs, 1.32 V, 0 C). doc/crossed_corners.rst gives the outcome.
 
 ### Coarse plate bias
 
@@ -137,7 +137,7 @@ The figures come from `signoff sim signoff/haltank.toml drift_parts --corner typ
 
 The drift comes from two opposite pulls. The inductor's series loss grows with temperature and pulls the frequency down by about 40 ppm/C at every corner. The core's running capacitance falls as the swing shrinks with that same loss, and pushes the frequency up, by more the deeper the core runs into its voltage limit. The first design ran 0.8 mA at code 4, deep in that limit: at typ, 0 C, each tank node ran from about 20 mV up to 0.77 V, past the tail node at 0.71 V, so the PMOS pair spent every peak in triode, where its gate-drain capacitance is large and reaches the opposite tank node through the gate coupling. The running core then lost 11.9 fF from 0 to 70 C (+122 ppm/C of f), and the drift row read 84.7, 48.8 and 111.4 ppm/C at typ, slow and fast. With 100 uA units, drift_running at typ gave +11.9, +77.9 and +119.9 ppm/C at codes 1, 4 and 7 (0.5, 0.8 and 1.1 mA).
 
-Code 4 now gives 0.5 mA, the edge of current limiting, where the swing follows the current and not the supply. The drift rises with the tail current at both ends of the corner range, by about 200 ppm/C per mA at slow and 340 at fast (doc/failures.rst, Operating point), so no current brings both to zero. At 0.5 mA they meet at about equal and opposite figures: -29.6 ppm/C at slow, +0.2 at typ and +32.3 at fast. The tail units run at L = 1 um, where a unit's current moves by 5 % between the slow and fast supplies instead of 7.5 % at 0.5 um, which took 5 ppm/C off the gap between the two corners. At slow the frequency falls with temperature, near the inductor's own pull; at fast it still rises.
+Code 4 now gives 0.5 mA, the edge of current limiting, where the swing follows the current and not the supply. The drift rises with the tail current at both ends of the corner range, by about 200 ppm/C per mA at slow and 340 at fast (doc/failures.rst, Operating point), so no current brings both to zero. At 0.5 mA they meet at about equal and opposite figures: -29.6 ppm/C at slow, +0.2 at typ and +32.3 at fast. The tail units run at L = 1 um, where a unit's current moves by 5 % between the slow and fast supplies instead of 7.5 % at 0.5 um, which took 5 ppm/C off the gap between the two corners. At slow the frequency falls with temperature, near the inductor's own pull; at fast it still rises. The row reads the settling window; read over 24 to 29 ns the same runs give -5.9, -35.3 and +26.4 ppm/C at typ, slow and fast (see Simulation settings), still within 40 ppm/C.
 
 ### Code sweeps and start-up at typical
 
@@ -202,17 +202,17 @@ The first cut started every run with a 0.2 V offset held across the inductor, wh
 
 `make settle-check` runs cover_off and track at each corner twice, once as signoff runs them and once read over 24 to 29 ns, and a 120 ns start-up at codes 64,64 and a 1.5 ps step that gives the time after enable until the frequency holds within 40 ppm. It writes doc/settle_check.csv.
 
-The record, `make settle-check` on the extracted array with the two settling passes, read from 1 ns. It was made before the second run's kick was mended and before the coarse bank's ground devices grew with the bit, and was not run again:
+The record, `make settle-check` on the extracted array at 0.5 mA with the two settling passes, read from 1 ns:
 
 | corner | cover_off 0 C | cover_off 70 C | track fine 0 | track fine 127 | track step |
 |---|---|---|---|---|---|
-| typ | -14 ppm | +200 ppm | +40 ppm | +7 ppm | +0.89 % |
-| slow | +51 ppm | +171 ppm | -142 ppm | -154 ppm | +0.34 % |
-| fast | -59 ppm | +163 ppm | +69 ppm | +55 ppm | +0.35 % |
+| typ | -581 ppm | -231 ppm | -384 ppm | -397 ppm | +0.30 % |
+| slow | -562 ppm | -247 ppm | -423 ppm | -413 ppm | -0.33 % |
+| fast | -534 ppm | -201 ppm | -233 ppm | -228 ppm | -0.13 % |
 
-Each figure is the window's reading against the same run read over 24 to 29 ns, held to 100 ppm (the track step to 1 %). The track step holds at every corner, and so do seven of the twelve frequencies. All off at 70 C reads 163 to 200 ppm high at every corner, and the track runs at slow (0 C) read about 150 ppm low. The earlier start (one 8 ns settling run, read over 8.5 to 13.5 ns, about 1.5 times the CPU) gave, in the same order, +164, +131, +97, +91 ppm and +0.16 % at typ; +172, +87, -17, -19 ppm and +0.03 % at slow; -70, +12, +59, +59 ppm and +0.02 % at fast: nine of twelve. At 70 C the first nanoseconds of the run still carry a mode that decays with a time constant near 2.5 ns, in which the swing grows by about 1 % and the tank common mode and the PMOS gates rise together by some 3 mV; it has not been traced to its node (doc/failures.rst). These cases stay in signoff/pending. The errors are about a hundredth of the coverage rows' margins.
+Each figure is the window's reading against the same run read over 24 to 29 ns, held to 100 ppm (the track step to 1 %). The track step holds at every corner, and none of the twelve frequencies does: every window reads low, by 200 to 250 ppm at 70 C and 530 to 580 ppm at 0 C in all off. At 0.8 mA seven of the twelve held, with all off at 70 C 163 to 200 ppm high and the track runs at slow about 150 ppm low (the record before the second run's kick was mended and the ground devices grew with the bit). The frequency now follows the PMOS gates' return to pbias through their 22 kohm (see above), which the start does not take out. These cases stay in signoff/pending. The errors are under a twentieth of the coverage rows' margins. Because the window reads lower at 0 C than at 70 C, the drift read in the window is more positive than the drift read late: the drift bench read over 24 to 29 ns (`signoff sim signoff/haltank.toml drift --corner C --at read_from=24n --at run_stop=29n`) gave -5.9 ppm/C at typ (2.4222 to 2.4212 GHz), -35.3 at slow (2.3646 to 2.3588 GHz) and +26.4 at fast (2.4853 to 2.4899 GHz), against the row's +0.2, -29.6 and +32.3. Read late the drift still holds 40 ppm/C at every corner, with 4.7 ppm/C to spare at slow.
 
-After enable at codes 64,64 the frequency comes within 40 ppm of its value over the run's last 40 cycles 64.7 ns after enable at typ (27 C), 95.3 ns at slow (0 C) and 59.4 ns at fast (70 C), in 120 ns runs at a 1.5 ps step. It comes within 1000 ppm after 25.5, 46.3 and 15.7 ns. At slow the frequency still moves by -80 ppm between 80 to 100 ns and 100 to 121 ns, so the slow figure is not final (typ -7.6 ppm, fast +3.3 ppm). Enable lifts the tank's common mode by about 0.4 V, which the coupling capacitors carry onto the PMOS gates, and their 22 kohm bias recovers with a time constant near 13 ns. The off coarse plates also pump up from rest after enable.
+After enable at codes 64,64 the frequency comes within 40 ppm of its value over the run's last 40 cycles 36.0 ns after enable at typ (27 C), 49.2 ns at slow (0 C) and 33.0 ns at fast (70 C), in 120 ns runs at a 1.5 ps step (at 0.8 mA: 64.7, 95.3 and 59.4 ns). Read cycle by cycle in the same runs, it comes within 1000 ppm after 18.3, 20.0 and 16.5 ns, and it moves by -5.8, +1.7 and -4.4 ppm between 80 to 100 ns and 100 to 120 ns. Enable lifts the tank's common mode, which the coupling capacitors carry onto the PMOS gates, and their 22 kohm bias recovers with a time constant near 13 ns. The off coarse plates also pump up from rest after enable. The keeper holds the tank's common mode near its running level while en is low (0.32 V at typ, operating point, against 0.34 V running), so the lift is far smaller than the 0.4 V of 0.8 mA without it.
 
 doc/step_check.csv is the step-halving record of every oscillator bench at typ on the extracted array, written by `make step-check` with the earlier start (not rerun with the present one). Halving the maximum step from 1.5 to 0.75 ps moved every frequency by 28 to 38 ppm, under the 50 ppm that the step must hold. Halving the start-up bench's 3 ps step to 1.5 ps left both start-up times unchanged (3.215 ns at 0 C, 3.680 ns at 70 C). Its CPU times were taken with seven to nine simulations sharing the 8 cores.
 
@@ -339,7 +339,7 @@ The project needs the sign-off command `signoff`, which is installed on the buil
 
 signoff/haltank.toml is of kind models and includes signoff/haltank.limits.toml, a copy of the locked limits that is never edited here. Its leaf cells are listed in [library], and the parents (fine_bank, haltank) are included by the decks. fine_array has its layout key there, so every bench simulates the extracted array. signoff/fine_array.toml, of kind analog, judges the drawn array alone.
 
-Still open, as signoff/pending lists: the frequency settling of the oscillator benches' window, which four recorded attempts have not closed. It is the project's own item and no row of the specification reads it. The drift stretch row is missed at every corner (84.7 ppm/C at typ) and gates nothing.
+Still open, as signoff/pending lists: the frequency settling of the oscillator benches' window, which four recorded attempts have not closed and which the 0.5 mA bias made larger (200 to 580 ppm). It is the project's own item and no row of the specification reads it. Both stretch rows, the phase noise and the drift, are met at every corner.
 
 ## Building
 
