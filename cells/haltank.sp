@@ -4,7 +4,7 @@
 
 * TANK
 xinductor tp tn inductor
-xpadding tp tn cap_cmim w=13.8u l=13.8u    ; 288 fF, for the running core's smaller capacitance at 0.45 mA
+xpadding tp tn cap_cmim w=13.8u l=13.8u    ; 288 fF, 12 fF more than at 0.8 mA, for the running core's smaller capacitance at 0.5 mA
 xcoarse tp tn coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 vdd vss coarse_bank
 xfine tp tn fine0 fine1 fine2 fine3 fine4 fine5 fine6 vdd vss fine_bank
 

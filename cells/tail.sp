@@ -18,9 +18,9 @@ xnand2 on2b en amp2 vdd vss sg13g2_nand2_2
 * FIXED UNITS
 * 40/1 um is 1.25 diodes, 62.5 uA, so code 4 gives 0.5 mA: the edge of
 * current limiting, where the tank swing follows the current and not the
-* supply. The drift then stays under 40 ppm/C at every corner (at 0.45 mA
-* the slow corner falls by 40 ppm/C, at 0.55 mA the fast corner rises by
-* more). Same density as the diode.
+* supply. The drift then stays under 40 ppm/C at every corner: at 0.45 mA
+* the slow corner falls by 40.2 ppm/C, and each further 0.05 mA adds about
+* 17 ppm/C at fast and 11 at slow. Same density as the diode.
 xf0 d0 iref vdd vdd sg13_lv_pmos w=40u l=1u ng=8
 xf1 d1 iref vdd vdd sg13_lv_pmos w=40u l=1u ng=8
 xf2 d2 iref vdd vdd sg13_lv_pmos w=40u l=1u ng=8
@@ -43,17 +43,20 @@ xt2 tail on2b e2 vdd sg13_lv_pmos w=36u l=0.13u ng=8
 * Half a unit, 31 uA, on only while en is low. It holds the tail and the
 * tank's common mode near their running level through the core, so at
 * enable the tail's 0.5 mA does not first have to charge them from ground.
-* It closes no loop: a mirror of iref into the core's pairs, which at 31 uA
-* give a small-signal gain far under one across the tank.
+* It closes no loop of its own: a mirror of iref into the core's pairs,
+* whose gain across the tank stays under one at 31 uA. With en low a 20 mV
+* differential kick at codes 0,0, the highest tank resistance, decays about
+* sevenfold every 5 ns at typ, slow and fast, at 0 and 70 C.
 xk kd iref vdd vdd sg13_lv_pmos w=20u l=1u ng=4
 xks tail en kd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1
 
 * CORE PMOS GATE BIAS
 * A half unit (31 uA) and its switch feed one eighth of a core PMOS, so rep
 * copies the tail node at the core's current density at code 4. The
-* resistor sets pbias near PBIAS_V, which leaves the tail TAIL_MARGIN over
-* V_DS,sat at slow with the core PMOS still saturated. It stays on with en
-* low, so the core gates are settled before enable.
+* resistor sets pbias near 66 mV at typ (61 to 72 mV over the corners),
+* which leaves a fixed unit 139 mV of V_SD over V_DS,sat at slow with the
+* core PMOS still saturated. It stays on with en low, so the core gates are
+* settled before enable.
 xrep rd iref vdd vdd sg13_lv_pmos w=20u l=1u ng=4
 xrs rep vss rd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1
 xrp pbias pbias rep rep sg13_lv_pmos w=7u l=0.13u ng=4

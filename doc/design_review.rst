@@ -228,7 +228,8 @@ point as its own case.
        with the model's benches, the model bench, model_sweep and the bank
        fault about 11 of them. With the flow, the search bench and the logic
        fault it took 13.5 minutes and 90.3 CPU-minutes, the flow's own steps
-       4.1 of them.
+       4.1 of them. At 0.5 mA it took 18.5 minutes and 107.5 CPU-minutes
+       on a clean clone, with six short simulations beside it for a while.
      - Wall time and CPU-minutes of the whole run, and each bench's time
        from its run folders, in the README.
    * - M2

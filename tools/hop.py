@@ -16,7 +16,7 @@ COARSE_FROM = 63
 FINE_FROM = 110
 COARSE_TO = 64
 
-FINE_STEP = 69.127e3        # Hz, the track bench's mean step at typ; make hop takes the model's
+FINE_STEP = 71.51e3         # Hz, the track bench's mean step at typ; make hop takes the model's
 STEP_ERROR = 0.00921        # the model bench's step error at typ
 LANDING_STEPS = 2           # fine steps allowed besides the model's error
 HALF_PERIOD_LIMIT = 0.10

@@ -95,7 +95,7 @@ The span bench converts both steps to Hz with the typical tank at each end (0.58
 
 The rollover rows run 20 fixed-seed mismatch samples at each corner. Without mismatch (`signoff sim signoff/haltank.toml fine_dnl --corner typ --samples 0`) the rollover steps lie between 0.936 and 1.067 LSB at typ.
 
-The lo bench also prints the figures that guard the headroom and the device limits. At the operating point the fixed tail unit keeps 319 mV of V_SD over its V_DS,sat at typ and 139 mV at slow. The fine units' gates peak at 1.22 V at typ and 1.31 V at fast. At the operating point with en low the IP draws 148.6 uA at typ (133.8 uA slow, 175.4 uA fast), within the 192 uA that the design review allows at fast (case M3). It is the reference branch, the PMOS gate replica, the keeper that feeds the tail half a unit (about 31 uA) while en is low, the bias dividers and the coarse bank's rest follower. Before the keeper and the smaller replica it was 136, 121 and 164 uA.
+The lo bench also prints the figures that guard the headroom and the device limits. At the operating point the fixed tail unit keeps 319 mV of V_SD over its V_DS,sat at typ and 139 mV at slow. The fine units' gates peak at 1.22 V at typ and 1.31 V at fast. At the operating point with en low the IP draws 148.6 uA at typ (133.8 uA slow, 175.4 uA fast), within the 192 uA that the design review allows at fast (case M3). It is the reference branch, the PMOS gate replica, the keeper that feeds the tail half a unit (about 31 uA) while en is low, the bias dividers and the coarse bank's rest follower. Before the keeper and the smaller replica it was 136, 121 and 164 uA. The keeper runs the core's pairs at about 15 uA each while en is low, so the LO must not start by itself: the start-up bench's deck at codes 0,0 (the highest tank resistance) with en held low and a 20 mV differential kick, run directly in ngspice at typ, slow and fast at 0 and 70 C and not kept, decayed from 26 mV at 5 ns to under 4 mV at 10 ns and under 0.1 mV at 20 ns in every case.
 
 The stretch rows are estimates and gate nothing. The phase noise is a Leeson estimate: the carrier and swing come from the transient, the tank's Q and parallel resistance from a .noise run with the core off (where the output noise is 4kT Re Z), and the noise factor from a .noise run at the running bias, as the share of the inductor's loss in the total. At slow the frequency falls with temperature, close to the inductor's own pull of about 40 ppm/C, and at fast it rises. The next section gives the cause.
 
@@ -216,7 +216,7 @@ After enable at codes 64,64 the frequency comes within 40 ppm of its value over 
 
 doc/step_check.csv is the step-halving record of every oscillator bench at typ on the extracted array, written by `make step-check` with the earlier start (not rerun with the present one). Halving the maximum step from 1.5 to 0.75 ps moved every frequency by 28 to 38 ppm, under the 50 ppm that the step must hold. Halving the start-up bench's 3 ps step to 1.5 ps left both start-up times unchanged (3.215 ns at 0 C, 3.680 ns at 70 C). Its CPU times were taken with seven to nine simulations sharing the 8 cores.
 
-.ci/run on a clean clone of the present design, with nothing else running, took 13.5 minutes and 90.3 CPU-minutes (user time) in all, pytest and signoff/fine_array.toml included, against the ceiling of 180 CPU-minutes that keeps a 2-core machine inside CI's 120 minutes. From the run folders' file times (eight simulations sharing the cores, each run on one thread except the model bench, which runs its two transistor transients side by side, and the flow, which runs OpenROAD on four), the 60 fine_dnl samples took 11.3 minutes, the model bench's three corners 9.4, cover_off 9.0, the six start-up runs 9.0, cover_on 8.9, track 8.6, drift 8.0, pnoise 6.5, lo 5.6, the flow 3.6, span 2.4, logic 1.2, model_sweep 1.1, the divider fault's span runs 1.3, the bank fault's model_sweep run 1.0 and the logic fault's logic run 0.6. These are wall times with the cores shared. The flow's own steps took 4.1 CPU-minutes (its logs), and logic with its fault about 6, so most of the rise from 59.0 CPU-minutes comes from the simulations running slower beside the flow's four threads; runs of the same benches here have taken 59 to 80 CPU-minutes before. The earlier script took 21.4 minutes and 124 CPU-minutes on the machine that the earlier records were made on, before the model's benches. One run of the same script took 123 CPU-minutes there and 79 here, so the present run would take about 141 CPU-minutes there at that ratio, but about 188, over the ceiling, at the ratio of 124 there to the 59 of a later run here. The ratio is not settled, and the next run there must be recorded. `signoff run signoff/fine_array.toml` takes under a minute.
+.ci/run on a clean clone of the design at 0.5 mA (b3a2a66), with an empty HOME, took 18.5 minutes and 107.5 CPU-minutes (user time) in all, pytest and signoff/fine_array.toml included, against the ceiling of 180 CPU-minutes that keeps a 2-core machine inside CI's 120 minutes. Six short ngspice runs of about 2.5 minutes each shared the machine with it for a while. Its figures equal those of the working tree's signoff run in the results table to the last digit. From the first to the last file written in each bench's run folder, with eight simulations sharing the cores (each on one thread except the model bench, which runs its two transistor transients side by side, and the flow, which runs OpenROAD on four), cover_off took 5.2 minutes, drift 4.6, the flow 4.3, the model bench 3.9, fine_dnl 3.7, cover_on 3.7, track 3.5, lo 3.1, startup 2.9, pnoise 2.9, model_sweep 1.3, span 1.2 and logic 1.1; the three faults took 114 s. At 0.8 mA the same script took 13.5 minutes and 90.3 CPU-minutes here with nothing else running, and 59 to 80 CPU-minutes before the flow and the search bench. The earlier script took 21.4 minutes and 124 CPU-minutes on the machine that the earlier records were made on, before the model's benches; the ratio between the two machines is not settled (123 there against 79 here for one script, 124 against 59 for another), and the next run there must be recorded. `signoff run signoff/fine_array.toml` takes under a minute.
 
 ## Model
 
@@ -345,7 +345,7 @@ Still open, as signoff/pending lists: the frequency settling of the oscillator b
 
 | command | what it does |
 |---|---|
-| `make` | synthesises the fine decoder, draws the fine array, compiles the model and runs `make datasheet`; on a clean clone with an empty HOME it took 2.6 minutes and 17.7 CPU-minutes |
+| `make` | synthesises the fine decoder, draws the fine array, compiles the model and runs `make datasheet`; on a clean clone with an empty HOME it took 3.9 minutes and 26.5 CPU-minutes at 0.5 mA (b3a2a66), and left the tree as committed |
 | `make model` | compiles model/haltank_model.va with OpenVAF to build/haltank_model.osdi |
 | `make decoder` | Yosys synthesis of rtl/fine_decoder.sv to sg13g2 cells, written to build/fine_decoder.sp in the kit's port order by tools/spice_netlist.py |
 | `make logic` | the Icarus testbenches of the fine decoder (tb/fine_decoder_tb.sv) and of the code search (tb/code_search_tb.sv), each on the RTL and on the synthesised netlist, side by side |
