@@ -63,9 +63,9 @@ Pins
      - 1.2 V nominal, 1.08 to 1.32 V
    * - en
      - in
-     - 1 runs the core and the buffers. 0 opens the tail's series switches
-       and powers the buffers down. The reference branch and the PMOS gate
-       bias stay on.
+     - 1 runs the core and the buffers. 0 opens the tail's series switches,
+       turns on the keeper (half a tail unit into the tail) and powers the
+       buffers down. The reference branch and the PMOS gate bias stay on.
    * - iref
      - in
      - 50 uA reference current, sunk from the tail's diode

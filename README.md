@@ -31,7 +31,7 @@ The fine bank is what sets the design apart. Its 127 units per side are one devi
 | pin | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.2 V (1.08 to 1.32 V) |
-| en | in | 1 runs the core and the buffers. 0 opens the tail's series switches and powers the buffers down. The reference branch and the PMOS gate bias stay on. |
+| en | in | 1 runs the core and the buffers. 0 opens the tail's series switches, turns on the keeper (half a tail unit into the tail, which holds the tank's common mode) and powers the buffers down. The reference branch and the PMOS gate bias stay on. |
 | iref | in | 50 uA reference, sunk from the tail's diode |
 | amp0..amp2 | in | tail current (4 + amp) x 62.5 uA, default code 4 (0.5 mA), the edge of current limiting |
 | coarse0..coarse6 | in | binary, 1 switches capacitance in, so a higher code is a lower frequency |
