@@ -372,6 +372,13 @@ Operating point
   at 70 C, so the drift row, read in the window, comes out more positive
   than the settled drift (README, Simulation settings). The start is
   unchanged and the item stays in signoff/pending.
+- With the keeper, signoff noted that the start-up bench's operating point
+  at fast, 70 C converged only by ngspice's transient fallback. Without the
+  keeper (its switch held off) and on the design at 0.8 mA it converged by
+  gmin stepping. A .nodeset on the tail and the tank nodes lets gmin
+  stepping converge, to the same node voltages to six digits as the
+  fallback (README, Simulation settings), so the bench keeps its start and
+  the note stands.
 
 Model and its benches
 ---------------------

@@ -196,7 +196,7 @@ doc/model_typ.png also carries the transistor points of doc/sweep_typ.csv, the `
 
 ### Simulation settings
 
-Every oscillator bench starts at the oscillator's steady state, as benches/osc_start.sp sets it up, and reads its frequency from interpolated zero crossings of v(xdut.tp) - v(xdut.tn) over 1 to 6 ns of a run at a 1.5 ps maximum step (tools/freq.py). Before that run come two settling passes at a 6 ps step. The first, 4 ns from the operating point with en high, gives the running levels: the tank's common mode and amplitude, the tail mirror's gate line, the buffers' self-bias and the tail's own nodes. The second, 4 ns from those levels, measures how far each slow node jumps over its first two cycles, and the run's start takes that jump out. Each slow node is started where it settles: the PMOS gates at pbias, the bank nodes at their DC level, an off coarse plate at rest plus 0.67 of the tank's single-ended amplitude, and the gate line and the buffers at the second pass's last four cycles. The run's differential kick, 70 mV scaled by the second pass's swing over its last four cycles against its first two, holds about the tank's final energy in the inductor. It is centred on the running common mode less the common mode's own jump in the second pass, and each AC-coupled node starts at its share of the kick. Each run of a two-run deck (track, drift) starts from the nominal 70 mV, which the deck keeps before its first analysis, so the two runs start alike. The start-up bench starts from the operating point with en low and a 1 mV offset, raises en at 1 ns with a 50 ps edge and runs 18 ns at a 3 ps maximum step, because the swing's envelope and not its phase sets the start-up time. Every simulation uses ngspice's KLU solver. On cover_off at typ, 0 C, run directly in ngspice with four runs side by side, it took 208 CPU-seconds against the default sparse solver's 405, with the same frequency to 0.001 ppm. In .ci/run, with eight runs sharing the cores, the oscillator runs gained less (see below). The noise runs of pnoise switch back to the sparse solver, because ngspice has no noise analysis on KLU.
+Every oscillator bench starts at the oscillator's steady state, as benches/osc_start.sp sets it up, and reads its frequency from interpolated zero crossings of v(xdut.tp) - v(xdut.tn) over 1 to 6 ns of a run at a 1.5 ps maximum step (tools/freq.py). Before that run come two settling passes at a 6 ps step. The first, 4 ns from the operating point with en high, gives the running levels: the tank's common mode and amplitude, the tail mirror's gate line, the buffers' self-bias and the tail's own nodes. The second, 4 ns from those levels, measures how far each slow node jumps over its first two cycles, and the run's start takes that jump out. Each slow node is started where it settles: the PMOS gates at pbias, the bank nodes at their DC level, an off coarse plate at rest plus 0.67 of the tank's single-ended amplitude, and the gate line and the buffers at the second pass's last four cycles. The run's differential kick, 70 mV scaled by the second pass's swing over its last four cycles against its first two, holds about the tank's final energy in the inductor. It is centred on the running common mode less the common mode's own jump in the second pass, and each AC-coupled node starts at its share of the kick. Each run of a two-run deck (track, drift) starts from the nominal 70 mV, which the deck keeps before its first analysis, so the two runs start alike. The start-up bench starts from the operating point with en low and a 1 mV offset, raises en at 1 ns with a 50 ps edge and runs 18 ns at a 3 ps maximum step, because the swing's envelope and not its phase sets the start-up time. Every simulation uses ngspice's KLU solver. On cover_off at typ, 0 C, run directly in ngspice with four runs side by side, it took 208 CPU-seconds against the default sparse solver's 405, with the same frequency to 0.001 ppm. In .ci/run, with eight runs sharing the cores, the oscillator runs gained less (see below). The noise runs of pnoise switch back to the sparse solver, because ngspice has no noise analysis on KLU. Since the keeper, signoff notes that the start-up bench's operating point with en low at fast, 70 C (codes 127,127) converges only by ngspice's transient fallback, after gmin and source stepping fail. The same operating point with a .nodeset of 0.45 V on the tail and 0.3 V on both tank nodes converges by gmin stepping, and both give the same node voltages to six digits (tank 0.232217 V, tail 0.333691 V, PMOS gate 61.6 mV, 175.4 uA from the supply); this was run directly in ngspice on the signoff run's deck and not kept. Before the keeper, and with the keeper's switch held off, the same bench converged by gmin stepping.
 
 The first cut started every run with a 0.2 V offset held across the inductor, whose 9 ohm DC path turned it into 22 mA and about seven times the tank's final energy. The first cycles then swung 1.7 V and left every coupling capacitor away from its settled level, so the 3 to 9 ns window read 0.33 % high. doc/failures.rst gives the runs that found this. Two slow processes remain in the design. The swing relaxes to its current limit over some 3 ns, with the tail mirror's gate line, which the tail's ripple reaches through the units' drains. The off coarse plates pump up from rest with a time constant of 15 to 20 ns at typ, so the measured run starts them at their running level (see Coarse plate bias). At 0.5 mA a third shows in the frequency: the PMOS gates' return to pbias through their 22 kohm, about 13 ns. The start sets the gates at pbias, but over the first cycles their cycle mean drops some 5 mV below it, and the frequency follows their return. At 64,64 and typ the sweep bench read over 24 to 29 ns gave 2.423502 GHz against 2.422575 GHz over 1 to 6 ns (+383 ppm), and a run of the same deck to 30 ns with the slow nodes saved showed the gates' mean climbing from 61.9 to 65.3 mV (pbias 66.3 mV) while the frequency rose by 174 ppm from 4 to 26 ns at a flat swing (doc/failures.rst, Operating point). This is part of the frequency settling item in signoff/pending. The start before the present one, a single 8 ns settling run at 4 ps and a measured run read over 8.5 to 13.5 ns, started the tail's own nodes at their DC levels, and every slow node jumped over its first cycles; cover_off at typ, 0 C read 164 ppm above its 24 to 29 ns value, and each oscillator run cost about 300 CPU-seconds in .ci/run (doc/failures.rst).
 
