@@ -216,7 +216,7 @@ After enable at codes 64,64 the frequency comes within 40 ppm of its value over 
 
 doc/step_check.csv is the step-halving record of every oscillator bench at typ on the extracted array, written by `make step-check` with the earlier start (not rerun with the present one). Halving the maximum step from 1.5 to 0.75 ps moved every frequency by 28 to 38 ppm, under the 50 ppm that the step must hold. Halving the start-up bench's 3 ps step to 1.5 ps left both start-up times unchanged (3.215 ns at 0 C, 3.680 ns at 70 C). Its CPU times were taken with seven to nine simulations sharing the 8 cores.
 
-.ci/run on a clean clone of the design at 0.5 mA (b3a2a66), with an empty HOME, took 18.5 minutes and 107.5 CPU-minutes (user time) in all, pytest and signoff/fine_array.toml included, against the ceiling of 180 CPU-minutes that keeps a 2-core machine inside CI's 120 minutes. Six short ngspice runs of about 2.5 minutes each shared the machine with it for a while. Its figures equal those of the working tree's signoff run in the results table to the last digit. From the first to the last file written in each bench's run folder, with eight simulations sharing the cores (each on one thread except the model bench, which runs its two transistor transients side by side, and the flow, which runs OpenROAD on four), cover_off took 5.2 minutes, drift 4.6, the flow 4.3, the model bench 3.9, fine_dnl 3.7, cover_on 3.7, track 3.5, lo 3.1, startup 2.9, pnoise 2.9, model_sweep 1.3, span 1.2 and logic 1.1; the three faults took 114 s. At 0.8 mA the same script took 13.5 minutes and 90.3 CPU-minutes here with nothing else running, and 59 to 80 CPU-minutes before the flow and the search bench. The earlier script took 21.4 minutes and 124 CPU-minutes on the machine that the earlier records were made on, before the model's benches; the ratio between the two machines is not settled (123 there against 79 here for one script, 124 against 59 for another), and the next run there must be recorded. `signoff run signoff/fine_array.toml` takes under a minute.
+.ci/run on a clean clone of the design at 0.5 mA (b3a2a66), with an empty HOME, took 18.5 minutes and 107.5 CPU-minutes (user time) in all, pytest and signoff/fine_array.toml included, against the ceiling of 180 CPU-minutes that keeps a 2-core machine inside CI's 120 minutes. Six short ngspice runs of about 2.5 minutes each shared the machine with it for a while. A second clean-clone run, on 69c69cd with the same circuits and benches, took 16.6 minutes and 107.3 CPU-minutes. Its figures equal those of the working tree's signoff run in the results table to the last digit. From the first to the last file written in each bench's run folder, with eight simulations sharing the cores (each on one thread except the model bench, which runs its two transistor transients side by side, and the flow, which runs OpenROAD on four), cover_off took 5.2 minutes, drift 4.6, the flow 4.3, the model bench 3.9, fine_dnl 3.7, cover_on 3.7, track 3.5, lo 3.1, startup 2.9, pnoise 2.9, model_sweep 1.3, span 1.2 and logic 1.1; the three faults took 114 s. At 0.8 mA the same script took 13.5 minutes and 90.3 CPU-minutes here with nothing else running, and 59 to 80 CPU-minutes before the flow and the search bench. The earlier script took 21.4 minutes and 124 CPU-minutes on the machine that the earlier records were made on, before the model's benches; the ratio between the two machines is not settled (123 there against 79 here for one script, 124 against 59 for another), and the next run there must be recorded. `signoff run signoff/fine_array.toml` takes under a minute.
 
 ## Model
 
