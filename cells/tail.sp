@@ -3,9 +3,9 @@
 * REFERENCE DIODE
 * 32/1 um takes the 50 uA of iref, always on, so the gate line stays biased
 * while en is low. L = 1 um halves the units' channel-length modulation
-* against 0.5 um: a unit sits at 0.36 V of V_SD at slow and 0.73 V at fast,
-* against the diode's 0.6 V, and at 0.5 um that spread gave 7.5 % more
-* current at fast than at slow, which the drift at fast follows.
+* against 0.5 um: a unit's V_SD runs from about 0.32 V at slow to 0.71 V at
+* fast (operating point), and at 0.5 um that spread gave 7.5 % more current
+* at fast than at slow, 5 % at 1 um. The drift at fast follows the current.
 xdiode iref iref vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 
 * ENABLE AND AMPLITUDE DECODE
@@ -45,8 +45,8 @@ xt2 tail on2b e2 vdd sg13_lv_pmos w=36u l=0.13u ng=8
 * enable the tail's 0.5 mA does not first have to charge them from ground.
 * It closes no loop of its own: a mirror of iref into the core's pairs,
 * whose gain across the tank stays under one at 31 uA. With en low a 20 mV
-* differential kick at codes 0,0, the highest tank resistance, decays about
-* sevenfold every 5 ns at typ, slow and fast, at 0 and 70 C.
+* differential kick at codes 0,0, the highest tank resistance, decays at
+* least sevenfold every 5 ns at typ, slow and fast, at 0 and 70 C.
 xk kd iref vdd vdd sg13_lv_pmos w=20u l=1u ng=4
 xks tail en kd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1
 
