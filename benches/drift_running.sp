@@ -6,15 +6,16 @@ haltank tank capacitance by block in the running oscillator, 0 and 70 C, coarse 
 .include benches/osc_pins.sp
 
 * PROBED TOP LEVEL
-* The same wiring as cells/haltank.sp, with a 0 V ammeter in each block's tank pins. The
-* ammeters are part of this testbench only. tools/osc_post.py takes the fundamental of
-* each block's current over the differential tank voltage.
+* The same wiring as cells/haltank.sp, with a 0 V ammeter in each block's tank pins and in
+* the tank pins themselves, which carry the inductor's current. The ammeters are part of
+* this testbench only. tools/osc_post.py takes the fundamental of each block's current over
+* the differential tank voltage.
 .subckt haltank vdd vss en iref amp0 amp1 amp2
 + coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 lo_p lo_n
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 tp_pin tn_pin lo_p lo_n
 
-vinductor_p tp tp_inductor 0
-vinductor_n tn tn_inductor 0
+vinductor_p tp tp_pin 0
+vinductor_n tn tn_pin 0
 vpadding_p tp tp_padding 0
 vpadding_n tn tn_padding 0
 vcoarse_p tp tp_coarse 0
@@ -26,7 +27,6 @@ vcore_n tn tn_core 0
 vbuffer_p tp tp_buffer 0
 vbuffer_n tn tn_buffer 0
 
-xinductor tp_inductor tn_inductor inductor
 xpadding tp_padding tn_padding cap_cmim w=13.8u l=13.8u
 xcoarse tp_coarse tn_coarse coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 vdd vss coarse_bank
 xfine tp_fine tn_fine fine0 fine1 fine2 fine3 fine4 fine5 fine6 vdd vss fine_bank

@@ -15,7 +15,7 @@
 * RECORD
 * The code pins go with the waveform, so the hop and its codes are read from the run itself.
 .control
-let common = (v(xdut.tp) + v(xdut.tn))/2
+let common = (v(tp) + v(tn))/2
 foreach bit 0 1 2 3 4 5 6
   let coarse$bit = v(c$bit)
   let fine$bit = v(f$bit)

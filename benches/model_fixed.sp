@@ -9,7 +9,7 @@
 .include benches/lo_load.sp
 .include benches/osc_pins.sp
 
-.save v(xdut.tp) v(xdut.tn) v.xdut.vtail_probe#branch l.xdut.xinductor.l1#branch
+.save v(tp) v(tn) v.xdut.vtail_probe#branch l.xinductor.l1#branch
 
 .control
 set num_threads=1
@@ -17,13 +17,13 @@ set num_threads=1
 let common = vector(1)
 let tail = vector(1)
 op
-let common[0] = v(xdut.tp)
+let common[0] = v(tp)
 let tail[0] = v.xdut.vtail_probe#branch
 ac lin 1 2.4e9 2.4e9
 
 * Everything across the tank, less the inductor's series branch
-let vd = v(xdut.tp) - v(xdut.tn)
-let admittance = 1/vd - l.xdut.xinductor.l1#branch/vd
+let vd = v(tp) - v(tn)
+let admittance = 1/vd - l.xinductor.l1#branch/vd
 let capacitance = imag(admittance)/(2*pi*2.4e9)
 let conductance = real(admittance)
 print common tail capacitance conductance > fixed.txt

@@ -74,8 +74,9 @@ rf4 f4_src f4 1k
 rf5 f5_src f5 1k
 rf6 f6_src f6 1k
 
-* OSCILLATOR AND ITS LOAD
-xdut vdd 0 en iref amp0 amp1 amp2 c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 lo_p lo_n haltank
+* OSCILLATOR, ITS INDUCTOR AND ITS LOAD
+xdut vdd 0 en iref amp0 amp1 amp2 c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 tp tn lo_p lo_n haltank
+xinductor tp tn inductor
 xload_p lo_p vdd_drv 0 lo_load
 xload_n lo_n vdd_drv 0 lo_load
 

@@ -20,7 +20,7 @@
 .csparam kick_half={kick_half}
 .param settle_first=4n settle_second=4n settle_step=6p
 .csparam settle_first={settle_first} settle_second={settle_second} settle_step={settle_step}
-.ic v(xdut.tp)={kick + kick_half} v(xdut.tn)={kick - kick_half}
+.ic v(tp)={kick + kick_half} v(tn)={kick - kick_half}
 .param gate_share=0 bank_share=0 buffer_share=0 plate_share=0
 .param level_0=0 level_1=0 level_2=0 level_3=0 level_4=0 level_5=0 level_6=0 level_7=0
 .param level_8=0 level_9=0 level_10=0 level_11=0 level_12=0 level_13=0 level_14=0
@@ -46,7 +46,7 @@
 .ic v(xdut.xcoarse.plp5)={level_20 + plate_share} v(xdut.xcoarse.pln5)={level_20 - plate_share}
 .ic v(xdut.xcoarse.plp6)={level_21 + plate_share} v(xdut.xcoarse.pln6)={level_21 - plate_share}
 
-.save v(xdut.tp) v(xdut.tn) v(iref) v(xdut.pbias) v(xdut.xcore.gp1) v(xdut.xcore.gp2)
+.save v(tp) v(tn) v(iref) v(xdut.pbias) v(xdut.xcore.gp1) v(xdut.xcore.gp2)
 .save v(xdut.xfine.bp) v(xdut.xfine.bn) v(xdut.xbuffer_p.bias) v(xdut.xbuffer_n.bias)
 .save v(xdut.tail) v(xdut.xtail.d0) v(xdut.xtail.d1) v(xdut.xtail.d2) v(xdut.xtail.d3)
 .save v(xdut.xtail.e0) v(xdut.xtail.e1) v(xdut.xtail.e2) v(xdut.xtail.rd) v(xdut.xtail.rep)
@@ -98,7 +98,7 @@ while run[0] < runs
   * DC LEVELS
   op
   let kick_size[0] = kick_nominal
-  let centre[0] = v(xdut.tp)
+  let centre[0] = v(tp)
   let level[0] = v(iref)
   let level[1] = (v(xdut.xcore.gp1) + v(xdut.xcore.gp2))/2
   let level[2] = (v(xdut.xfine.bp) + v(xdut.xfine.bn))/2
@@ -167,7 +167,7 @@ while run[0] < runs
     end
 
     * Means over whole cycles: the first two, and the last four.
-    let vd = v(xdut.tp) - v(xdut.tn)
+    let vd = v(tp) - v(tn)
     meas tran first when vd=0 rise=1
     meas tran third when vd=0 rise=3
     meas tran final when vd=0 rise=last
@@ -208,11 +208,11 @@ while run[0] < runs
       meas tran y avg v(xdut.xcoarse.pln$bit) from=$&from_late to=$&final
       let late[15 + $bit] = (x + y)/2
     end
-    meas tran x avg v(xdut.tp) from=$&first to=$&third
-    meas tran y avg v(xdut.tn) from=$&first to=$&third
+    meas tran x avg v(tp) from=$&first to=$&third
+    meas tran y avg v(tn) from=$&first to=$&third
     let centre[1] = (x + y)/2
-    meas tran x avg v(xdut.tp) from=$&from_late to=$&final
-    meas tran y avg v(xdut.tn) from=$&from_late to=$&final
+    meas tran x avg v(tp) from=$&from_late to=$&final
+    meas tran y avg v(tn) from=$&from_late to=$&final
     if pass[0] = 0
       let centre[0] = (x + y)/2
     else
@@ -266,7 +266,7 @@ while run[0] < runs
   let value = centre[0]
   echo "run $&index starts at common mode $&value"
   tran 1p $&run_stop $&read_from $&step_limit
-  let vd = v(xdut.tp) - v(xdut.tn)
+  let vd = v(tp) - v(tn)
   if run[0] = 0
     wrdata osc0.txt vd
   else

@@ -14,9 +14,9 @@ set wr_vecnames
 * ngspice has no noise analysis on KLU, so the noise runs go back to the sparse solver.
 delete all
 option sparse
-noise v(xdut.tp, xdut.tn) iref lin 101 2.0g 3.0g 1
+noise v(tp, tn) iref lin 101 2.0g 3.0g 1
 setplot previous
-wrdata noise_on.txt onoise_spectrum onoise_r.xdut.xinductor.r1 onoise_r.xdut.xinductor.r2
+wrdata noise_on.txt onoise_spectrum onoise_r.xinductor.r1 onoise_r.xinductor.r2
 
 * PASSIVE TANK
 * With the core off the tank's output noise is 4kT Re(Z), which gives R_p and Q.
@@ -24,9 +24,9 @@ alterparam en_at = 1
 reset
 delete all
 option sparse
-noise v(xdut.tp, xdut.tn) iref lin 251 2.0g 3.0g 1
+noise v(tp, tn) iref lin 251 2.0g 3.0g 1
 setplot previous
-wrdata noise_off.txt onoise_spectrum onoise_r.xdut.xinductor.r1 onoise_r.xdut.xinductor.r2
+wrdata noise_off.txt onoise_spectrum onoise_r.xinductor.r1 onoise_r.xinductor.r2
 rusage time
 .endc
 .end

@@ -17,17 +17,17 @@
 .param max_step=3p
 
 * 1 mV differential imbalance about the operating point with en low
-.ic v(xdut.tp)={kick + 0.5m} v(xdut.tn)={kick - 0.5m}
-.save v(xdut.tp) v(xdut.tn) v(en)
+.ic v(tp)={kick + 0.5m} v(tn)={kick - 0.5m}
+.save v(tp) v(tn) v(en)
 
 .control
 set num_threads=1
 op
-let common = v(xdut.tp)
+let common = v(tp)
 alterparam kick = $&common
 reset
 tran 1p $&startup_stop 0 $&step_limit
-let vd = v(xdut.tp) - v(xdut.tn)
+let vd = v(tp) - v(tn)
 set wr_singlescale
 set wr_vecnames
 let enable = v(en)

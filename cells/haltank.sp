@@ -1,10 +1,10 @@
 .subckt haltank vdd vss en iref amp0 amp1 amp2
 + coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 lo_p lo_n
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 tp tn lo_p lo_n
 
 * TANK
-xinductor tp tn inductor
-xpadding tp tn cap_cmim w=13.8u l=13.8u    ; 288 fF, 12 fF more than at 0.8 mA, for the running core's smaller capacitance at 0.5 mA
+* The inductor is placed outside the IP, on tp and tn.
+xpadding tp tn cap_cmim w=13.8u l=13.8u    ; 288 fF, splits the coverage margin between all on and all off
 xcoarse tp tn coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 vdd vss coarse_bank
 xfine tp tn fine0 fine1 fine2 fine3 fine4 fine5 fine6 vdd vss fine_bank
 

@@ -9,7 +9,7 @@ from freq import (BOLTZMANN, WaveformError, frequency, leeson_dbc, mean_step, re
 FINE_CODES = 127
 STARTUP_SWING = 0.5     # V peak to peak, differential
 NOISE_OFFSET = 1e6      # Hz
-INDUCTOR_LOSS = ["onoise_r.xdut.xinductor.r1", "onoise_r.xdut.xinductor.r2"]
+INDUCTOR_LOSS = ["onoise_r.xinductor.r1", "onoise_r.xinductor.r2"]
 TANK_BLOCKS = ["padding", "coarse", "fine", "core", "buffers"]
 LEVELS = ["tail", "gate", "plate_off", "plate_on", "fine_node", "buffer_bias"]
 
