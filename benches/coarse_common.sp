@@ -29,7 +29,7 @@ rc4 c4s c4 1k
 rc5 c5s c5 1k
 rc6 c6s c6 1k
 
-xcoarse tp tn c0 c1 c2 c3 c4 c5 c6 vdd 0 coarse_bank
+xcoarse tp tn c0 c1 c2 c3 c4 c5 c6 0 vdd 0 coarse_bank
 
 .save i(vtp) i(vtn)
 

@@ -38,19 +38,19 @@ vwinding_n tn_winding tank dc 0 ac -0.5
 * CORE AND TAIL
 * the default amplitude code 4
 xcore tp_core tn_core tail vdd 0 pbias core
-xtail vdd 0 en iref low low vdd tail pbias tail
+xtail vdd 0 0 en iref low low vdd tail pbias run tail
 
 * COARSE BANK
 * codes 0, 64 and 127
-xoff tp_off tn_off low low low low low low low vdd 0 coarse_bank
-xmid tp_mid tn_mid low low low low low low vdd vdd 0 coarse_bank
-xon tp_on tn_on vdd vdd vdd vdd vdd vdd vdd vdd 0 coarse_bank
+xoff tp_off tn_off low low low low low low low 0 vdd 0 coarse_bank
+xmid tp_mid tn_mid low low low low low low vdd 0 vdd 0 coarse_bank
+xon tp_on tn_on vdd vdd vdd vdd vdd vdd vdd 0 vdd 0 coarse_bank
 
 * FINE BANK
 * codes 0, 64 and 127
-xfine0 tp_fine0 tn_fine0 low low low low low low low vdd 0 fine_bank
-xfine64 tp_fine64 tn_fine64 low low low low low low vdd vdd 0 fine_bank
-xfine127 tp_fine127 tn_fine127 vdd vdd vdd vdd vdd vdd vdd vdd 0 fine_bank
+xfine0 tp_fine0 tn_fine0 low low low low low low low 0 vdd 0 fine_bank
+xfine64 tp_fine64 tn_fine64 low low low low low low vdd 0 vdd 0 fine_bank
+xfine127 tp_fine127 tn_fine127 vdd vdd vdd vdd vdd vdd vdd 0 vdd 0 fine_bank
 
 * BUFFERS AND LO DRIVER COPIES
 xbuffer_p tp_buffer lo_p en vdd 0 buffer

@@ -10,7 +10,7 @@ haltank tank capacitance by block in the running oscillator, 0 and 70 C, coarse 
 * the tank pins themselves, which carry the inductor's current. The ammeters are part of
 * this testbench only. tools/osc_post.py takes the fundamental of each block's current over
 * the differential tank voltage.
-.subckt haltank vdd vss en iref amp0 amp1 amp2
+.subckt haltank vdd vss pd en iref amp0 amp1 amp2
 + coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 tp_pin tn_pin lo_p lo_n
 
@@ -28,12 +28,12 @@ vbuffer_p tp tp_buffer 0
 vbuffer_n tn tn_buffer 0
 
 xpadding tp_padding tn_padding cap_cmim w=13.8u l=13.8u
-xcoarse tp_coarse tn_coarse coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 vdd vss coarse_bank
-xfine tp_fine tn_fine fine0 fine1 fine2 fine3 fine4 fine5 fine6 vdd vss fine_bank
+xcoarse tp_coarse tn_coarse coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 pd vdd vss coarse_bank
+xfine tp_fine tn_fine fine0 fine1 fine2 fine3 fine4 fine5 fine6 pd vdd vss fine_bank
 xcore tp_core tn_core tail vdd vss pbias core
-xtail vdd vss en iref amp0 amp1 amp2 tail pbias tail
-xbuffer_p tp_buffer lo_p en vdd vss buffer
-xbuffer_n tn_buffer lo_n en vdd vss buffer
+xtail vdd vss pd en iref amp0 amp1 amp2 tail pbias run tail
+xbuffer_p tp_buffer lo_p run vdd vss buffer
+xbuffer_n tn_buffer lo_n run vdd vss buffer
 .ends haltank
 
 * START

@@ -1,7 +1,7 @@
 * haltank whole circuit at coarse 64 and fine 64 into the LO driver copies
 .param amp=4 coarse=64 fine=64 en_at=-1
 .include benches/osc_start.sp
-.save v(lo_p) v(lo_n) v(vdd_src) i(vsupply)
+.save v(lo_p) v(lo_n) v(vdd_src) i(vsupply) v(iref)
 .save v(xdut.xfine.bp) v(xdut.xfine.bn) v(vdd) v(xdut.xtail.d0) @n.xdut.xtail.xf0.nsg13_lv_pmos[vdss]
 
 .control
@@ -31,12 +31,17 @@ op
 let margin = 1000 * (v(vdd) - v(xdut.xtail.d0) - @n.xdut.xtail.xf0.nsg13_lv_pmos[vdss])
 echo "tail_margin_mv = $&margin"
 
-* DISABLED
-* The supply current with en low is a DC figure, so it comes from the operating point.
+* REFERENCE PIN
+* The iref pin's level at 50 uA, which the receiver's current sink must allow
+let pin = v(iref)
+echo "iref_pin_v = $&pin"
+
+* STANDBY
+* The supply current with en low and pd low is a DC figure, so it comes from the operating point.
 alterparam en_at = 1
 reset
 op
 let idle = -i(vsupply) * 1e6
-echo "disabled_ua = $&idle"
+echo "standby_ua = $&idle"
 .endc
 .end

@@ -30,7 +30,7 @@ rf4 f4s f4 1k
 rf5 f5s f5 1k
 rf6 f6s f6 1k
 
-xdut tp tn f0 f1 f2 f3 f4 f5 f6 vdd 0 fine_bank
+xdut tp tn f0 f1 f2 f3 f4 f5 f6 0 vdd 0 fine_bank
 
 * The decoder's gate chain never converges by plain Newton from zero, so every operating
 * point goes straight to gmin stepping.

@@ -5,10 +5,19 @@ vdriver vdd_drv_src 0 {vdd_drv}
 rdriver vdd_drv_src vdd_drv 0.1
 
 * REFERENCE CURRENT
-* 50 uA sunk from the tail's diode, with 1 Mohm of source impedance
-* (its ac value only serves as the input of the noise runs)
-iref iref 0 dc 50u ac 1
+* 50 uA sunk through the iref pin, with 1 Mohm of source impedance (its ac value only serves
+* as the input of the noise runs). It steps from ref_from to ref_to, in units of 50 uA, at
+* ref_at with a 50 ps edge; by default it runs throughout.
+.param ref_from=1 ref_to=1 ref_at=1
+iref iref 0 dc {50u * ref_from} ac 1 pwl(0 {50u * ref_from} {ref_at} {50u * ref_from} {ref_at + 50p} {50u * ref_to})
 rref iref 0 1meg
+
+* SLEEP
+* pd steps from pd_from to pd_to at pd_at with a 50 ps edge through 100 ohm; by default the
+* IP stays awake.
+.param pd_from=0 pd_to=0 pd_at=1
+vpd pd_src 0 dc {vdd * pd_from} pwl(0 {vdd * pd_from} {pd_at} {vdd * pd_from} {pd_at + 50p} {vdd * pd_to})
+rpd pd_src pd 100
 
 * ENABLE
 * 50 ps edge at en_at through 100 ohm; en_at = -1 holds it high from the start
@@ -75,7 +84,7 @@ rf5 f5_src f5 1k
 rf6 f6_src f6 1k
 
 * OSCILLATOR, ITS INDUCTOR AND ITS LOAD
-xdut vdd 0 en iref amp0 amp1 amp2 c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 tp tn lo_p lo_n haltank
+xdut vdd 0 pd en iref amp0 amp1 amp2 c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 tp tn lo_p lo_n haltank
 xinductor tp tn inductor
 xload_p lo_p vdd_drv 0 lo_load
 xload_n lo_n vdd_drv 0 lo_load

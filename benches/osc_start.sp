@@ -27,7 +27,7 @@
 .param level_15=0 level_16=0 level_17=0 level_18=0 level_19=0 level_20=0 level_21=0
 * 0 the tail mirror's gate line, 1 to 3 the AC-coupled pairs (PMOS gates, bank nodes, buffer
 * inputs) as the mean of their two sides
-.ic v(iref)={level_0}
+.ic v(xdut.xtail.gate)={level_0}
 .ic v(xdut.xcore.gp1)={level_1 - gate_share} v(xdut.xcore.gp2)={level_1 + gate_share}
 .ic v(xdut.xfine.bp)={level_2 + bank_share} v(xdut.xfine.bn)={level_2 - bank_share}
 .ic v(xdut.xbuffer_p.bias)={level_3 + buffer_share} v(xdut.xbuffer_n.bias)={level_3 - buffer_share}
@@ -46,7 +46,7 @@
 .ic v(xdut.xcoarse.plp5)={level_20 + plate_share} v(xdut.xcoarse.pln5)={level_20 - plate_share}
 .ic v(xdut.xcoarse.plp6)={level_21 + plate_share} v(xdut.xcoarse.pln6)={level_21 - plate_share}
 
-.save v(tp) v(tn) v(iref) v(xdut.pbias) v(xdut.xcore.gp1) v(xdut.xcore.gp2)
+.save v(tp) v(tn) v(xdut.xtail.gate) v(xdut.pbias) v(xdut.xcore.gp1) v(xdut.xcore.gp2)
 .save v(xdut.xfine.bp) v(xdut.xfine.bn) v(xdut.xbuffer_p.bias) v(xdut.xbuffer_n.bias)
 .save v(xdut.tail) v(xdut.xtail.d0) v(xdut.xtail.d1) v(xdut.xtail.d2) v(xdut.xtail.d3)
 .save v(xdut.xtail.e0) v(xdut.xtail.e1) v(xdut.xtail.e2) v(xdut.xtail.rd) v(xdut.xtail.rep)
@@ -99,7 +99,7 @@ while run[0] < runs
   op
   let kick_size[0] = kick_nominal
   let centre[0] = v(tp)
-  let level[0] = v(iref)
+  let level[0] = v(xdut.xtail.gate)
   let level[1] = (v(xdut.xcore.gp1) + v(xdut.xcore.gp2))/2
   let level[2] = (v(xdut.xfine.bp) + v(xdut.xfine.bn))/2
   let level[3] = (v(xdut.xbuffer_p.bias) + v(xdut.xbuffer_n.bias))/2
@@ -172,9 +172,9 @@ while run[0] < runs
     meas tran third when vd=0 rise=3
     meas tran final when vd=0 rise=last
     let from_late = final - 2*(third - first)
-    meas tran x avg v(iref) from=$&first to=$&third
+    meas tran x avg v(xdut.xtail.gate) from=$&first to=$&third
     let early[0] = x
-    meas tran x avg v(iref) from=$&from_late to=$&final
+    meas tran x avg v(xdut.xtail.gate) from=$&from_late to=$&final
     let late[0] = x
     meas tran x avg v(xdut.xcore.gp1) from=$&first to=$&third
     meas tran y avg v(xdut.xcore.gp2) from=$&first to=$&third

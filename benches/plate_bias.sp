@@ -22,7 +22,7 @@ rc4 c c4 1k
 rc5 c c5 1k
 rc6 c c6 1k
 
-xcoarse tp tn c0 c1 c2 c3 c4 c5 c6 vdd 0 coarse_bank
+xcoarse tp tn c0 c1 c2 c3 c4 c5 c6 0 vdd 0 coarse_bank
 
 * STARTS
 * Every plate starts at plate_start, high in the first run and low in the second.

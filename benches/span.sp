@@ -38,8 +38,8 @@ rf4 f0s f4 1k
 rf5 f0s f5 1k
 rf6 f0s f6 1k
 
-xcoarse cp cn c0 c1 c2 c3 c4 c5 c6 vdd 0 coarse_bank
-xfine fp fn f0 f1 f2 f3 f4 f5 f6 vdd 0 fine_bank
+xcoarse cp cn c0 c1 c2 c3 c4 c5 c6 0 vdd 0 coarse_bank
+xfine fp fn f0 f1 f2 f3 f4 f5 f6 0 vdd 0 fine_bank
 
 * The decoder's gate chain never converges by plain Newton from zero, so every operating
 * point goes straight to gmin stepping.

@@ -1,4 +1,4 @@
-.subckt coarse_bank tp tn c0 c1 c2 c3 c4 c5 c6 vdd vss
+.subckt coarse_bank tp tn c0 c1 c2 c3 c4 c5 c6 pd vdd vss
 
 * BIT DRIVERS
 * idle_k is high while bit k is off, and on_k drives its switch gate.
@@ -315,9 +315,14 @@ xcn6_61 tn pln6 cap_cmim w=1.745u l=1.745u
 xcn6_62 tn pln6 cap_cmim w=1.745u l=1.745u
 xcn6_63 tn pln6 cap_cmim w=1.745u l=1.745u
 
+* SLEEP
+* One header feeds both ladders. With pd high the pass gates and the follower's gate fall
+* to vss, so the follower and every ladder are off and rest sinks to vss.
+xsleep ladders pd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2    ; 6 uA of ladder current, under 3 mV lost
+
 * PASS GATE BIAS
 * Four equal rhigh segments hold the pass gates at 0.75 vdd.
-xrg1 vdd pass_bias vss rhigh w=0.5u l=36u
+xrg1 ladders pass_bias vss rhigh w=0.5u l=36u
 xrg2 pass_bias pass1 vss rhigh w=0.5u l=36u
 xrg3 pass1 pass2 vss rhigh w=0.5u l=36u
 xrg4 pass2 vss vss rhigh w=0.5u l=36u
@@ -332,7 +337,7 @@ xrg4 pass2 vss vss rhigh w=0.5u l=36u
 * recovers in about 15 ns after the swing has pumped every plate up, and the 50 kohm sink
 * takes back the reverse current of every plate at once. The gate has its own ladder because
 * the pass devices' channel charge kicks pass_bias by about 0.3 V when every bit turns off.
-xrf1 vdd follow_bias vss rhigh w=0.5u l=29u
+xrf1 ladders follow_bias vss rhigh w=0.5u l=29u
 xrf2 follow_bias follow1 vss rhigh w=0.5u l=36u
 xrf3 follow1 follow2 vss rhigh w=0.5u l=36u
 xrf4 follow2 vss vss rhigh w=0.5u l=36u

@@ -1,4 +1,4 @@
-.subckt fine_bank tp tn fine0 fine1 fine2 fine3 fine4 fine5 fine6 vdd vss
+.subckt fine_bank tp tn fine0 fine1 fine2 fine3 fine4 fine5 fine6 pd vdd vss
 
 * DECODER AND ARRAY
 xdecoder fine3 fine4 fine5 fine6 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 vdd vss fine_decoder
@@ -26,7 +26,7 @@ xrdp5 dp4 dp5 vss rhigh w=0.5u l=3.65u
 xrdp6 dp5 dp6 vss rhigh w=0.5u l=3.65u
 xrdp7 dp6 dp7 vss rhigh w=0.5u l=3.65u
 xrdp8 dp7 dp8 vss rhigh w=0.5u l=3.65u
-xrdp9 dp8 vss vss rhigh w=0.5u l=3.65u
+xrdp9 dp8 foot vss rhigh w=0.5u l=3.65u
 xrun vdd bn vss rhigh w=0.5u l=3.65u
 xrdn1 bn dn1 vss rhigh w=0.5u l=3.65u
 xrdn2 dn1 dn2 vss rhigh w=0.5u l=3.65u
@@ -36,7 +36,13 @@ xrdn5 dn4 dn5 vss rhigh w=0.5u l=3.65u
 xrdn6 dn5 dn6 vss rhigh w=0.5u l=3.65u
 xrdn7 dn6 dn7 vss rhigh w=0.5u l=3.65u
 xrdn8 dn7 dn8 vss rhigh w=0.5u l=3.65u
-xrdn9 dn8 vss vss rhigh w=0.5u l=3.65u
+xrdn9 dn8 foot vss rhigh w=0.5u l=3.65u
+
+* SLEEP
+* The dividers share one foot, which pd opens, so the bank nodes rise to vdd in sleep. A
+* foot and not a header, because a foot's drop moves the bank nodes a tenth as much.
+xawake awake pd vdd vss sg13g2_inv_1
+xsleep foot awake vss vss sg13_lv_nmos w=2u l=0.13u
 
 * ESTIMATED WIRE LOADS
 * tank taps to C_s, per side

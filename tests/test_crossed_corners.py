@@ -7,13 +7,13 @@ def test_printed_figures_reads_own_line_only():
     text = "\n".join([
         "cover_on ss_bcs_hot_low temp=70: f_ghz=2.3012",
         "cover_on fs_typ_hot_low temp=70: f_ghz=2.2411",
-        "lo ss_bcs_hot_low: tail_margin_mv=88.2, power_mw=1.41, disabled_ua=nan",
+        "lo ss_bcs_hot_low: tail_margin_mv=88.2, power_mw=1.41, standby_ua=nan",
         "row coverage_all_on, met on the schematic: 2.3012 GHz (at most 2.35) at ss_bcs_hot_low temp=70",
     ])
     assert crossed.printed_figures(text, "cover_on", "ss_bcs_hot_low") == {"f_ghz": 2.3012}
     values = crossed.printed_figures(text, "lo", "ss_bcs_hot_low")
     assert values["tail_margin_mv"] == 88.2 and values["power_mw"] == 1.41
-    assert math.isnan(values["disabled_ua"])
+    assert math.isnan(values["standby_ua"])
 
 
 def test_rows_held_everywhere_come_before_typical_ones():
@@ -24,7 +24,7 @@ def test_rows_held_everywhere_come_before_typical_ones():
     assert not held and row["name"] == "power"
     row, held = crossed.bound_for("fine_dnl.rollover_max_lsb", rows)
     assert held and row["max"] == 1.5
-    assert crossed.bound_for("lo.disabled_ua", rows) == (None, False)
+    assert crossed.bound_for("lo.iref_pin_v", rows) == (None, False)
 
 
 def test_design_bounds_and_judging():

@@ -4,7 +4,7 @@ import os
 import numpy as np
 import pytest
 
-from freq import (WaveformError, frequency, frequency_settle_time, leeson_dbc, mean_step,
+from freq import (WaveformError, frequency, frequency_settle_time, leeson_dbc, level_settle_time, mean_step,
                   read_wrdata, resonance, running_capacitance, settle_time, steps_in_lsb,
                   worst_steps)
 from freq import rollover_steps
@@ -293,3 +293,53 @@ def test_common_mode_current_is_not_differential():
     common = 1e-3 * np.cos(2 * math.pi * 2.41e9 * time)
     read_c, read_g = running_capacitance(time, voltage, common, common)
     assert abs(read_c) < 1e-18 and abs(read_g) < 1e-9
+
+
+# LEVEL SETTLING
+
+def approach(tau, start, final=0.6, step=0.2e-9, stop=2e-6, sign=1):
+    """A bias node that sits at start until 10 ns, then approaches final with time constant tau."""
+    time = np.arange(0, stop, step)
+    value = np.full_like(time, start)
+    after = time > 10e-9
+    value[after] = final + (start - final) * np.exp(-(time[after] - 10e-9) / tau)
+    return time, value
+
+
+@pytest.mark.parametrize("start", [0.0, 1.2])
+def test_level_settles_after_known_time_from_either_side(start):
+    tau = 20e-9
+    time, value = approach(tau, start)
+    expected = tau * math.log(abs(start - 0.6) / 5e-3)
+    assert level_settle_time(time, value, 5e-3, 10e-9, 1.9e-6) == pytest.approx(expected, rel=1e-3)
+
+
+def test_level_settle_counts_the_last_exit():
+    time, value = approach(5e-9, 0.0)
+    value[(time > 300e-9) & (time < 310e-9)] += 0.02
+    settled = level_settle_time(time, value, 5e-3, 10e-9, 1.9e-6)
+    assert 300e-9 - 10e-9 < settled < 311e-9 - 10e-9
+
+
+def test_level_already_settled_is_zero():
+    time, value = approach(5e-9, 0.6)
+    assert level_settle_time(time, value, 5e-3, 10e-9, 1.9e-6) == 0.0
+
+
+def test_level_still_moving_in_final_window_fails():
+    time, value = approach(1e-6, 0.0)
+    with pytest.raises(WaveformError):
+        level_settle_time(time, value, 5e-3, 10e-9, 1.9e-6)
+
+
+def test_level_window_outside_run_fails():
+    time, value = approach(5e-9, 0.0)
+    with pytest.raises(WaveformError):
+        level_settle_time(time, value, 5e-3, 10e-9, 3e-6)
+
+
+def test_level_step_in_final_window_fails():
+    time, value = approach(5e-9, 0.0)
+    value[time > 1.95e-6] += 0.02
+    with pytest.raises(WaveformError):
+        level_settle_time(time, value, 5e-3, 10e-9, 1.9e-6)

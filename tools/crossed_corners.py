@@ -62,7 +62,7 @@ RECORDED = {
     "cover_on": ["f_ghz"],
     "cover_off": ["f_ghz", "plate_peak_v"],
     "startup": ["time_ns"],
-    "lo": ["f_ghz", "power_mw", "out_swing_pct", "tail_margin_mv", "unit_gate_peak_v", "disabled_ua"],
+    "lo": ["f_ghz", "power_mw", "out_swing_pct", "tail_margin_mv", "unit_gate_peak_v", "standby_ua"],
     "span": ["ratio", "fine_full_scale_ff", "coarse_step_largest_ff"],
     "fine_dnl": ["rollover_min_lsb", "rollover_max_lsb", "lsb_ff", "bank_bias_v"],
     "buffer_loop": ["phase_margin_deg", "crossover_mhz"],
@@ -76,6 +76,7 @@ DESIGN_BOUNDS = {
     "lo.tail_margin_mv": {"name": "tail_headroom", "min": 50},
     "lo.unit_gate_peak_v": {"name": "gate_rating", "max": 1.5},
     "cover_off.plate_peak_v": {"name": "coarse_plate_rating", "max": 1.5},
+    "lo.standby_ua": {"name": "standby_current", "max": 192},
 }
 
 LINE = re.compile(r"^(\w+) (\w+)[^:]*: (.*)$")
@@ -232,7 +233,10 @@ def main():
                                            "and keep the table's other rows")
     parser.add_argument("--table", action="store_true",
                         help="write the table from the runs already in build/crossed")
+    parser.add_argument("-j", "--jobs", type=int, default=PARALLEL, help="simulations at once")
     arguments = parser.parse_args()
+    if arguments.jobs < 1:
+        parser.error("-j must be at least 1")
     chosen = list(CROSSINGS)
     if arguments.crossing:
         chosen = arguments.crossing.split(",")
@@ -257,7 +261,7 @@ def main():
             os.makedirs(os.path.join(RUNS, crossing), exist_ok=True)
 
         start = time.monotonic()
-        with ThreadPoolExecutor(PARALLEL) as pool:
+        with ThreadPoolExecutor(arguments.jobs) as pool:
             results = dict(zip(jobs, pool.map(simulate, jobs)))
         wall = time.monotonic() - start
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)

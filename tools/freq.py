@@ -158,6 +158,33 @@ def frequency_settle_time(time, value, tolerance, after, average=8, final_cycles
     return crossings[last + 1] - after
 
 
+def level_settle_time(time, value, band, after, final_from):
+    """Time from after until value stays within band of its mean from final_from to the end.
+    The crossing back into the band is interpolated between samples."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not time[0] <= after < final_from < time[-1]:
+        raise WaveformError(f"settling from {after:g} s with the final value from {final_from:g} s "
+                            f"needs both inside {time[0]:g} to {time[-1]:g} s")
+    late = time >= final_from
+    if np.count_nonzero(late) < 2:
+        raise WaveformError(f"fewer than two samples after {final_from:g} s")
+    final = np.trapezoid(value[late], time[late]) / (time[late][-1] - time[late][0])
+    if abs(value[late][-1] - value[late][0]) > band:
+        raise WaveformError(f"still moving by more than {band:g} from {final_from:g} s to the end")
+    keep = time >= after
+    time, error = time[keep], np.abs(value[keep] - final)
+    outside = np.nonzero(error > band)[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if time[last] >= final_from:
+        raise WaveformError(f"not within {band:g} of its final value {final:g} before {final_from:g} s")
+    # the last sample outside and the first inside bracket the entry
+    share = (error[last] - band) / (error[last] - error[last + 1])
+    return time[last] + share * (time[last + 1] - time[last]) - after
+
+
 # CODE SWEEPS
 
 def steps(frequencies):

@@ -3,8 +3,8 @@ import sys
 
 import numpy as np
 
-from freq import (BOLTZMANN, WaveformError, frequency, leeson_dbc, mean_step, read_wrdata,
-                  resonance, running_capacitance, settle_time)
+from freq import (BOLTZMANN, WaveformError, frequency, leeson_dbc, level_settle_time, mean_step,
+                  read_wrdata, resonance, running_capacitance, settle_time)
 
 FINE_CODES = 127
 STARTUP_SWING = 0.5     # V peak to peak, differential
@@ -12,6 +12,21 @@ NOISE_OFFSET = 1e6      # Hz
 INDUCTOR_LOSS = ["onoise_r.xinductor.r1", "onoise_r.xinductor.r2"]
 TANK_BLOCKS = ["padding", "coarse", "fine", "core", "buffers"]
 LEVELS = ["tail", "gate", "plate_off", "plate_on", "fine_node", "buffer_bias"]
+WAKE_BAND = 5e-3        # V
+STANDBY_WINDOW = 100e-9 # s before en rises, for each node's standby value
+# wake.txt columns by group; a group's time is its slowest node's
+WAKE_GROUPS = {
+    "gate": ["gate"],
+    "pbias": ["pbias"],
+    "tail": ["tail"],
+    "tank": ["tank"],
+    "core_gates": ["core_gate_p", "core_gate_n"],
+    "bank": ["bank_p", "bank_n"],
+    "rest": ["rest"],
+    "pass_bias": ["pass_bias"],
+    "follow_bias": ["follow_bias"],
+    "plates": [f"plate_{side}{bit}" for bit in range(6) for side in "pn"],
+}
 
 
 def run_file(name):
@@ -42,6 +57,44 @@ def startup():
     enable = time[wave["enable"] >= 0.5 * wave["enable"].max()][0]
     delay = settle_time(time, wave["vd"], STARTUP_SWING, after=enable)
     print(f"time_ns = {delay * 1e9:.3f}")
+
+
+def edge(time, value, rising):
+    """First crossing of the half level, rising or falling."""
+    level = 0.5 * (value.max() + value.min())
+    above = value >= level
+    changes = np.nonzero(above[1:] != above[:-1])[0]
+    changes = [index for index in changes if above[index + 1] == rising]
+    if value.max() - value.min() < 0.5 or not changes:
+        raise WaveformError(f"no {'rising' if rising else 'falling'} edge")
+    return time[changes[0] + 1]
+
+
+def wake():
+    wave = read_wrdata(run_file("wake.txt"))
+    needed = ["pd", "enable", "supply", "vd"] + [node for nodes in WAKE_GROUPS.values() for node in nodes]
+    missing = [name for name in needed if name not in wave]
+    if missing:
+        raise WaveformError(f"wake.txt has no column {', '.join(missing)}")
+    time = wave["time"]
+    woken = edge(time, wave["pd"], rising=False)
+    enabled = edge(time, wave["enable"], rising=True)
+    standby = time <= enabled
+    final_from = enabled - STANDBY_WINDOW
+
+    slowest = 0.0
+    for group, nodes in WAKE_GROUPS.items():
+        settled = max(level_settle_time(time[standby], wave[node][standby], WAKE_BAND, woken, final_from)
+                      for node in nodes)
+        slowest = max(slowest, settled)
+        print(f"{group}_ns = {settled * 1e9:.2f}")
+    print(f"time_ns = {slowest * 1e9:.2f}")
+
+    window = (time >= final_from) & standby
+    current = np.trapezoid(wave["supply"][window], time[window]) / (time[window][-1] - time[window][0])
+    print(f"standby_ua = {current * 1e6:.3f}")
+    start = settle_time(time, wave["vd"], STARTUP_SWING, after=enabled)
+    print(f"start_ns = {start * 1e9:.3f}")
 
 
 def ppm_per_c(cold, hot):
@@ -149,6 +202,7 @@ BENCHES = {
     "drift": drift,
     "pnoise": pnoise,
     "parts": running_parts,
+    "wake": wake,
 }
 
 
