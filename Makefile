@@ -5,6 +5,12 @@ CELL_SPICE := $(KIT)/spice/sg13g2_stdcell.spice
 PYTHON ?= python3
 export TMPDIR := /tmp
 
+# PARALLEL SIMULATIONS
+# Simulations at once for signoff run and the tools that start them side by side, each one's
+# own count when empty (make test JOBS=2).
+JOBS ?=
+JOBS_FLAG := $(if $(JOBS),-j $(JOBS))
+
 SEGMENTS := $(shell $(PYTHON) -c "print(','.join('t%d' % i for i in range(15)))")
 
 .PHONY: all decoder model logic lo-table flow flow-png layout layout-png results datasheet datasheet-table step-check settle-check hop crossed test clean
@@ -103,7 +109,7 @@ logic: $(addprefix $(LOGIC)/,decoder_rtl.vvp decoder_gates.vvp search_rtl.vvp se
 # LO TABLE
 # The search bench's tank from model_sweep at typical (about a minute); the table is committed.
 lo-table: decoder layout model $(PACKAGES)
-	$(PYTHON) tools/lo_table.py
+	$(PYTHON) tools/lo_table.py $(JOBS_FLAG)
 
 # LOGIC FLOW
 # The code search and the fine decoder through ORFS at the slow and fast corners, into build/flow.
@@ -139,31 +145,33 @@ layout-png: layout
 # RESULTS AT TYPICAL
 # Start-up and code sweeps through signoff sim; writes doc/sweep_typ.csv and two plots.
 results: decoder layout model $(PACKAGES)
-	$(PYTHON) tools/sweep.py
+	$(PYTHON) tools/sweep.py $(JOBS_FLAG)
 
 # MODEL DATASHEET AT TYPICAL
 # The model's code sweeps and its fine steps over 20 mismatch samples, through signoff sim.
 # It writes doc/model_sweep_typ.csv, doc/model_dnl_typ.csv and two plots, and takes the
 # transistor points from doc/sweep_typ.csv without rerunning them.
 datasheet: decoder layout model $(PACKAGES)
-	$(PYTHON) tools/datasheet.py
+	$(PYTHON) tools/datasheet.py $(JOBS_FLAG)
 
 # DATASHEET RESULTS
 # The results table of doc/datasheet.rst from the last whole signoff run of signoff/haltank.toml
-# (build/signoff/haltank/spec/values.csv); writes doc/datasheet_results.rst.
-datasheet-table:
+# (build/signoff/haltank/spec/values.csv); writes doc/datasheet_results.rst. From the same
+# values, the inductance window for which both coverage rows hold; writes doc/inductor_window.rst.
+datasheet-table: $(PACKAGES)
 	$(PYTHON) tools/datasheet_table.py
+	$(PYTHON) tools/inductor_window.py
 
 # TRANSIENT STEP
 # Every oscillator bench at typical with its maximum step halved; writes doc/step_check.csv.
 step-check: decoder layout model $(PACKAGES)
-	$(PYTHON) tools/step_check.py
+	$(PYTHON) tools/step_check.py $(JOBS_FLAG)
 
 # FREQUENCY SETTLING
 # cover_off and track at each corner read in their window and again late in a longer run,
 # and the settling time after enable; writes doc/settle_check.csv.
 settle-check: decoder layout model $(PACKAGES)
-	$(PYTHON) tools/settle_check.py
+	$(PYTHON) tools/settle_check.py $(JOBS_FLAG)
 
 # COARSE HOP
 # The hop from 63,110 to coarse 64 at typical, one long transient through signoff sim; writes
@@ -174,20 +182,20 @@ HOP_FINE ?=
 HOP_STEP_ERROR ?=
 
 hop: decoder layout model $(PACKAGES)
-	$(PYTHON) tools/hop.py $(if $(HOP_FINE),--fine-after $(HOP_FINE)) $(if $(HOP_STEP_ERROR),--step-error $(HOP_STEP_ERROR))
+	$(PYTHON) tools/hop.py $(JOBS_FLAG) $(if $(HOP_FINE),--fine-after $(HOP_FINE)) $(if $(HOP_STEP_ERROR),--step-error $(HOP_STEP_ERROR))
 
 # CROSSED CORNERS
 # Short benches at the supply, temperature and passive crossings beyond the locked
 # corners, outside CI; writes doc/crossed_corners.csv. CROSSING=a,b reruns those alone, and
 # tools/crossed_corners.py --table rewrites the table from the runs in build/crossed.
 crossed: decoder layout model $(PACKAGES)
-	$(PYTHON) tools/crossed_corners.py $(if $(CROSSING),--crossing $(CROSSING))
+	$(PYTHON) tools/crossed_corners.py $(JOBS_FLAG) $(if $(CROSSING),--crossing $(CROSSING))
 
 # CHECKS
 test: decoder layout model $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 	@echo "signoff/pending:" && cat signoff/pending
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	for config in $(CONFIGS); do signoff run $$config $(JOBS_FLAG) || exit 1; done
 
 clean:
 	rm -rf build

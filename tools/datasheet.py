@@ -47,11 +47,10 @@ def signoff_sim(folder, samples=0, cores=None):
     return subprocess.Popen(command)
 
 
-def simulate():
+def simulate(cores):
     """The nominal run and the mismatch samples side by side, each in its own output folder."""
-    cores = max(1, len(os.sched_getaffinity(0)) - 1)
     jobs = [signoff_sim(os.path.join(RUNS, "nominal"), cores=1),
-            signoff_sim(os.path.join(RUNS, "samples"), SAMPLES, cores)]
+            signoff_sim(os.path.join(RUNS, "samples"), SAMPLES, max(1, cores - 1))]
     failed = [job.args for job in jobs if job.wait() != 0]
     if failed:
         sys.exit(f"datasheet: {' '.join(failed[0])} failed")
@@ -237,9 +236,13 @@ def main():
     parser = argparse.ArgumentParser(description="model sweeps and fine steps at typ")
     parser.add_argument("--reread", action="store_true", help="rewrite the tables and plots from the runs in "
                         + RUNS)
+    parser.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                        help="simulations at once, the nominal run included")
     args = parser.parse_args()
+    if args.jobs < 1:
+        parser.error("-j must be at least 1")
     if not args.reread:
-        simulate()
+        simulate(args.jobs)
 
     try:
         nominal = read_run(nominal_table())

@@ -385,11 +385,12 @@ def main():
     parser.add_argument("--table", action="store_true", help="read the existing runs, simulate nothing")
     parser.add_argument("--run", help="read this hop run folder instead of signoff's")
     parser.add_argument("--out", default="doc/hop_typ", help="table and plot, without .csv and .png")
+    parser.add_argument("-j", "--jobs", type=int, help="cores for signoff sim; every core by default")
     args = parser.parse_args()
 
     # landing code and fine step from the model
     if not args.table:
-        simulate("model_sweep")
+        simulate("model_sweep", jobs=args.jobs)
     try:
         with open(os.path.join(run_folder("model_sweep"), "parameters.json")) as handle:
             parameters = json.load(handle)
@@ -399,7 +400,7 @@ def main():
 
     where = f"fine_after={fine_after}"
     if not args.table:
-        simulate("hop", where)
+        simulate("hop", where, jobs=args.jobs)
     folder = args.run or run_folder("hop", f"fine_after={float(fine_after)}")
     try:
         wave = read_wrdata(os.path.join(folder, "hop.txt"))

@@ -79,14 +79,16 @@ def main():
     parser.add_argument("--parameters", help="parameters.json of an earlier model_sweep run; "
                                              "without it, model_sweep is run at typ first")
     parser.add_argument("--out", default=TABLE)
+    parser.add_argument("-j", "--jobs", type=int, help="cores for signoff sim; every core by default")
     args = parser.parse_args()
 
     path = args.parameters and os.path.abspath(args.parameters)
     out = os.path.abspath(args.out)
     os.chdir(ROOT)
     if path is None:
-        print(" ".join(COMMAND), flush=True)
-        if subprocess.run(COMMAND).returncode != 0:
+        command = COMMAND + (["-j", str(args.jobs)] if args.jobs else [])
+        print(" ".join(command), flush=True)
+        if subprocess.run(command).returncode != 0:
             sys.exit("lo_table: model_sweep failed")
         path = PARAMETERS
         source = " ".join(COMMAND)

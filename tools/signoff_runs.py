@@ -7,11 +7,13 @@ RUNS = "build/signoff/haltank.sim.{bench}/spec/{bench}"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
-def simulate(bench, at=None, capture=False):
+def simulate(bench, at=None, capture=False, jobs=None):
     """signoff sim of one bench at the typical corner, optionally over --at points."""
     command = ["signoff", "sim", CONFIG, bench, "--corner", "typ"]
     if at:
         command += ["--at", at]
+    if jobs:
+        command += ["-j", str(jobs)]
     if not capture:
         print(" ".join(command), flush=True)
     return subprocess.run(command, check=True, capture_output=capture, text=True)

@@ -1,3 +1,4 @@
+import argparse
 import csv
 import re
 import sys
@@ -52,9 +53,15 @@ def nominal_run(bench):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("-j", "--jobs", type=int, default=len(BENCHES), help="benches at once")
+    arguments = parser.parse_args()
+    if arguments.jobs < 1:
+        parser.error("-j must be at least 1")
+
     # each bench has its own run folder, so benches run side by side; the halved runs
     # reuse those folders and start once every nominal run has been read
-    with ThreadPoolExecutor(len(BENCHES)) as pool:
+    with ThreadPoolExecutor(arguments.jobs) as pool:
         nominal = dict(zip(BENCHES, pool.map(nominal_run, BENCHES)))
         halved = dict(zip(BENCHES, pool.map(lambda bench: runs_of(bench, halved_step(bench)), BENCHES)))
 

@@ -1,3 +1,4 @@
+import argparse
 import csv
 import glob
 import os
@@ -13,16 +14,16 @@ from signoff_runs import RUNS, figures, run_folder, simulate
 CODES = list(range(0, 128, 8)) + [127]
 
 
-def code_sweep(name):
-    simulate("sweep", f"{name}=" + ",".join(str(code) for code in CODES))
+def code_sweep(name, jobs=None):
+    simulate("sweep", f"{name}=" + ",".join(str(code) for code in CODES), jobs=jobs)
     rows = []
     for code in CODES:
         rows.append((code, figures(run_folder("sweep", f"{name}={float(code)}"))["f_ghz"]))
     return rows
 
 
-def startup():
-    simulate("startup")
+def startup(jobs=None):
+    simulate("startup", jobs=jobs)
     results = {}
     for folder in sorted(glob.glob(os.path.join(RUNS.format(bench="startup"), "typ_temp_*"))):
         temperature = int(float(folder.rsplit("_", 1)[1]))
@@ -77,9 +78,12 @@ def plot_startup(path, starts):
 
 
 def main():
-    coarse = code_sweep("coarse")
-    fine = code_sweep("fine")
-    starts = startup()
+    parser = argparse.ArgumentParser()
+    parser.add_argument("-j", "--jobs", type=int, help="cores for signoff sim; every core by default")
+    args = parser.parse_args()
+    coarse = code_sweep("coarse", args.jobs)
+    fine = code_sweep("fine", args.jobs)
+    starts = startup(args.jobs)
     write_table("doc/sweep_typ.csv", coarse, fine, starts)
     plot_sweeps("doc/sweep_typ.png", coarse, fine)
     plot_startup("doc/startup_typ.png", starts)
