@@ -157,10 +157,12 @@ datasheet: decoder layout model $(PACKAGES)
 # DATASHEET RESULTS
 # The results table of doc/datasheet.rst from the last whole signoff run of signoff/haltank.toml
 # (build/signoff/haltank/spec/values.csv); writes doc/datasheet_results.rst. From the same
-# values, the inductance window for which both coverage rows hold; writes doc/inductor_window.rst.
+# values, the inductance window for which both coverage rows hold, and the datasheet's modes
+# table with the lo and wake benches' own logs; writes doc/inductor_window.rst and doc/datasheet_modes.rst.
 datasheet-table: $(PACKAGES)
 	$(PYTHON) tools/datasheet_table.py
 	$(PYTHON) tools/inductor_window.py
+	$(PYTHON) tools/modes_table.py
 
 # TRANSIENT STEP
 # Every oscillator bench at typical with its maximum step halved; writes doc/step_check.csv.

@@ -20,9 +20,8 @@ wrdata noise_on.txt onoise_spectrum onoise_r.xinductor.r1 onoise_r.xinductor.r2
 
 * PASSIVE TANK
 * With the core off the tank's output noise is 4kT Re(Z), which gives R_p and Q. en is low and
-* the reference source is stopped (its 1 Mohm kept), so the keeper does not run the core's
-* pairs and the mirror carries only the pin's leakage through 1 Mohm, while the banks keep
-* their bias as in the running oscillator.
+* the reference source is stopped (its 1 Mohm kept), so the mirror carries only what the
+* 1 Mohm draws through the diode, under 1 uA, while the banks keep their running bias.
 alterparam en_at = 1
 alterparam ref_from = 0
 alterparam ref_to = 0
