@@ -9,9 +9,11 @@ fs, and the passive corners wcs and bcs. We ran the short benches of each
 block once at the crossings that the locked corners leave out. These runs are
 outside CI and gate nothing, and the locked corners are unchanged.
 
-Every figure here is from the present design: the core at 0.5 mA (amplitude
-code 4), the drawn fine array extracted, and the coarse bank with its
-rest-biased off plates. The oscillator benches start as signoff runs them
+Every figure here is from the design at 0.5 mA (amplitude code 4), with the
+drawn fine array extracted and the coarse bank with its rest-biased off
+plates, before the sleep switches and the enable kick's cancellation. Those
+changed the locked corners' figures by under 0.01 % in frequency and have
+not been run at the crossings. The oscillator benches start as signoff runs them
 (two settling passes, read over 1 to 6 ns), whose window reads 200 to
 580 ppm below the same run read over 24 to 29 ns at the locked corners
 (doc/settle_check.csv), about a twentieth of the coverage margins below. The
@@ -223,7 +225,7 @@ Not run
 - lo at ff, wcs. The passives move only the tank there, which cover_off
   covers, and ff_bcs_hot_low runs lo at the same process and supply.
 - A late window at any crossing. The settling record of the locked corners is
-  in the README.
+  in doc/verification.rst (Frequency settling).
 - The logic bench, which has no corners.
 
 Running

@@ -6,14 +6,16 @@ SG13G2 with sg13_lv devices, for a crystal-free IEEE 802.15.4 receiver. It
 has no crystal and no PLL. A 7-bit coarse and a 7-bit fine capacitor code set
 its frequency, and the code search beside it finds both codes by counting the
 receiver's LO divider against a 2 MHz timing reference. Firmware then follows
-temperature drift by stepping the fine code while the LO runs.
+temperature drift by stepping the fine code while the LO runs. The inductor
+is placed outside the IP, on its tank pins, and a sleep pin turns every bias
+branch off.
 
 Block diagram
 -------------
 
 The code search (rtl/code_search.sv, hardened with the fine decoder as
 rtl/haltank_logic.sv) sits on the receiver's side and drives the code pins
-of the oscillator, cells/haltank.sp, drawn below it as in the README.
+of the IP, cells/haltank.sp, drawn below it.
 
 ::
 
@@ -30,63 +32,143 @@ of the oscillator, cells/haltank.sp, drawn below it as in the README.
           |
      receiver's divider by 16 <-- LO driver <-- lo_p, lo_n of haltank
 
-                iref   amp[2:0]  en
-                  |       |      |
-               +--v-------v------v--+
-       vdd ----|  tail (PMOS mirror)|
-               +----+-----------+---+
-               tail |           | pbias
-               +----v-----------v---+        +-----------+
-               | core (NMOS pair DC |--tp----| buffer p  |--> lo_p --> LO driver copy
-               | cross-coupled, PMOS|--tn----| buffer n  |--> lo_n --> LO driver copy
-               | gates AC-coupled)  |        +-----------+
-               +---------+----------+
-                         | tp/tn
-       +-----------+-----+----------+-------------------+---------+
-       | inductor  | coarse_bank    | fine_bank         | padding |
-       | 6 nH, Q=10| c[6:0], 127    | f[6:0], decoder,  | MIM     |
-       |           | MIM units      | divider, array    |         |
-       +-----------+----------------+-------------------+---------+
+                         pd  en  iref  amp[2:0]
+                          |   |    |      |
+                +---------v---v----v------v--------------------+
+                | haltank IP                                   |
+                |  +--------------------+                      |
+                |  | tail (PMOS mirror) |                      |
+                |  +----+-----------+---+                      |
+                |  tail |           | pbias                    |
+                |  +----v-----------v---+      +-----------+   |
+                |  | core (NMOS pair DC |--tp--| buffer p  |---+--> lo_p --> LO driver copy
+                |  | cross-coupled, PMOS|--tn--| buffer n  |---+--> lo_n --> LO driver copy
+                |  | gates AC-coupled)  |      +-----------+   |
+                |  +---------+----------+                      |
+     +--------+ |            | tp/tn                           |
+     |inductor|==== tp, tn ==+------------+------------+       |
+     | 6 nH,  | |  +---------v----+ +-----v-----+ +----v----+  |
+     | Q = 10 | |  | coarse_bank  | | fine_bank | | padding |  |
+     +--------+ |  | 127 MIM      | | decoder,  | | MIM     |  |
+     outside    |  | units        | | array     | |         |  |
+     the IP     |  +-------^------+ +-----^-----+ +---------+  |
+                +----------|--------------|--------------------+
+                           | coarse[6:0]  | fine[6:0]
+
+lo_div16 comes from the receiver's divider. A prescaler inside the IP is
+later work.
 
 Pins
 ----
 
+The last column gives the source or load that every testbench places on the
+pin, which is what the figures in this datasheet were verified with.
+
 .. list-table::
    :header-rows: 1
-   :widths: 20 12 68
+   :widths: 13 7 11 14 25 30
 
    * - Pin
-     - Direction
+     - Dir
+     - Domain
+     - Range
      - Function
+     - Verified with
    * - vdd, vss
      - supply
-     - 1.2 V nominal, 1.08 to 1.32 V
+     - supply
+     - 1.08 to 1.32 V
+     - 1.2 V nominal
+     - an ideal source through 0.1 ohm (benches/osc_pins.sp)
+   * - pd
+     - in
+     - 1.2 V logic
+     - 0 or vdd
+     - 1 puts the IP to sleep and overrides en. See Modes.
+     - driven through 100 ohm with 50 ps edges
    * - en
      - in
-     - 1 runs the core and the buffers. 0 opens the tail's series switches,
-       turns on the keeper (half a tail unit into the tail) and powers the
-       buffers down. The reference branch and the PMOS gate bias stay on.
+     - 1.2 V logic
+     - 0 or vdd
+     - with pd low, 1 runs the core and the buffers. 0 opens the tail's
+       series switches, turns on the keeper (half a tail unit into the
+       tail) and powers the buffers down. The reference branch and the PMOS
+       gate bias stay on.
+     - driven through 100 ohm with 50 ps edges
    * - iref
      - in
-     - 50 uA reference current, sunk from the tail's diode
+     - analog
+     - 50 uA sunk
+     - reference current, sunk from the tail's diode. Open in sleep.
+     - a 50 uA sink with 1 Mohm in parallel
    * - amp0..amp2
      - in
+     - 1.2 V logic
+     - 0 to 7
      - tail current (4 + amp) x 62.5 uA, default code 4 (0.5 mA)
+     - static levels through 1 kohm
    * - coarse0..coarse6
      - in
-     - binary coarse code. A 1 switches capacitance in, so a higher code is a
-       lower frequency.
+     - 1.2 V logic
+     - 0 to 127
+     - binary coarse code. A 1 switches capacitance in, so a higher code is
+       a lower frequency.
+     - driven through 1 kohm with 50 ps edges
    * - fine0..fine6
      - in
+     - 1.2 V logic
+     - 0 to 127
      - fine code. fine3..fine6 select 0 to 15 thermometer segments of 8
        units, fine0..fine2 the binary units. A higher code is a lower
        frequency.
+     - driven through 1 kohm with 50 ps edges
+   * - tp, tn
+     - analog
+     - tank
+     - see Inductor
+     - tank nodes, to the external inductor
+     - cells/inductor.sp, 6 nH differential with 9.05 ohm series loss
+       (Q = 10 at 2.4 GHz) and 20 fF winding capacitance
    * - lo_p, lo_n
      - out
-     - buffered LO, rail to rail into the LO driver input
+     - 1.2 V logic
+     - rail to rail, 2.2 to 2.7 GHz
+     - buffered LO into the LO driver input
+     - the LO driver copy of benches/lo_load.sp, a 2/4 um inverter into
+       20 fF, on vdd_drv at the corner's supply
 
-Codes may change while the LO runs. The 6 nH inductor is a lumped model with
-Q = 10 at 2.4 GHz and stays outside the drawn IP.
+Codes may change while the LO runs.
+
+Modes
+-----
+
+.. include:: datasheet_modes.rst
+
+The sleep current is the sleep_current row, the worse of every code and amp
+pin low and all of them high with en high, with the reference source
+stepped to zero and its 1 Mohm kept. The standby current is the
+standby_current row of the lo bench, held to 192 uA at every corner. Run
+power is the lo bench's power_mw, which the power row judges at typ only
+and which the bench also prints at slow and fast. The wake time is the
+wake_time row, and its slowest nodes are the off coarse plates at every
+corner. The start-up time is the startup row. The start-up after a wake is
+printed by the wake bench, which raises en 1.5 us after pd falls and seeds
+the tank with 0.72 fC across it (1 mV at 64,64). Every figure is from
+``signoff run signoff/haltank.toml``, extracted.
+
+pd overrides en inside the IP, so the buffers, the tail's switches and the
+keeper stay off in sleep whatever en does. A series switch opens the iref
+pin, and the tail mirror's gate line is pulled to vdd. The receiver may stop
+its reference in sleep, and every code and amp pin may sit at either level.
+
+To wake the IP, start the reference, lower pd with en low, wait for the wake
+time (at most 1 us at every corner), and then raise en. The LO then starts
+as from standby.
+
+With 50 uA sunk, the iref pin sits at 0.629 V at typ, 0.436 V
+at slow and 0.831 V at fast (iref_pin_v of the lo bench at its
+running operating point, ``signoff run signoff/haltank.toml``, extracted).
+The reference sink must work down to that voltage.
 
 Operating range
 ---------------
@@ -147,6 +229,26 @@ and fs at both ends, the passives against the transistors) were run once
 outside CI by ``make crossed``, and every row held there
 (doc/crossed_corners.rst).
 
+Inductor
+--------
+
+The receiver's inductor is placed on tp and tn, and every testbench models
+it as cells/inductor.sp (6 nH differential, 9.05 ohm series loss, Q = 10 at
+2.4 GHz, 20 fF winding capacitance). The table below, generated by
+tools/inductor_window.py from the coverage rows of the last whole signoff
+run, gives the inductance at the same Q, and the capacitance to ground per
+pin that the inductor may add, for which both coverage rows still hold at
+every locked corner.
+
+.. include:: inductor_window.rst
+
+The crossed corners leave about 1 % at each coverage end. The same
+formulas on their worst figures in doc/crossed_corners.rst (all on
+2.3270 GHz at ss, bcs, 1.08 V, 70 C and all off 2.5773 GHz at ff, wcs,
+1.32 V, 0 C) narrow the window to 5.885 to 6.128 nH, with at most 27 fF to
+ground per pin at 6 nH. Those crossings were run before the sleep switches
+and have not been run again.
+
 Results
 -------
 
@@ -188,10 +290,10 @@ Frequency and start-up at typ
    extracted fine array. Transistor points from ``make results``, typ,
    extracted.
 
-On transistors the coarse range runs from 2.6721 GHz at code 0 to
-2.2298 GHz at 127 (fine 64), and the fine range at coarse 64 from 2.4273 to
-2.4182 GHz, 77.2 kHz a code at the low end and 65.9 kHz at the high end
-(``make results``, typ, extracted). The model reads 0.07 to 0.40 % low
+On transistors the coarse range runs from 2.6723 GHz at code 0 to
+2.2298 GHz at 127 (fine 64), and the fine range at coarse 64 from 2.4274 to
+2.4183 GHz, 77.2 kHz a code at the low end and 65.9 kHz at the high end
+(``make results``, typ, extracted). The model reads 0.08 to 0.41 % low
 over the coarse range.
 
 .. figure:: model_dnl_typ.png
@@ -200,31 +302,29 @@ over the coarse range.
    20 fixed-seed mismatch samples. ``make datasheet``, typ, model on the
    extracted fine array.
 
-Over the 20 samples the steps lie between 0.766 and 1.257 LSB, both at
+Over the 20 samples the steps lie between 0.766 and 1.258 LSB, both at
 rollovers, and without mismatch between 0.925 and 1.082 LSB.
 
 .. figure:: startup_typ.png
 
    Start-up with every cap on (codes 127,127), en raised at 1 ns from a 1 mV
    imbalance, at 0 and 70 C. ``make results``, typ, extracted. The swing
-   reaches 0.5 Vpp after 2.4 ns at 0 C and 4.6 ns at 70 C.
-
-.. figure:: fine_array.png
-
-   The drawn fine array, 34.7 by 53.3 um, from layout/fine_array.py
-   (``make layout-png``). It passes the kit's DRC deck and LVS against
-   cells/fine_array.sp in ``signoff run signoff/fine_array.toml``.
+   reaches 0.5 Vpp after 3.7 ns at 0 C and 7.8 ns at 70 C.
 
 Enable, disable and the coarse hop
 ----------------------------------
 
 After enable at codes 64,64 the frequency comes within 40 ppm of its final
 value (the mean of a 120 ns run's last 40 cycles) as below. While en is low
-the keeper holds the tank's common mode near its running level; after
-enable the PMOS gates' 22 kohm bias recovers from the remaining lift with a
-time constant near 13 ns. From ``make settle-check``
+the keeper holds the tank's common mode near its running level, and the
+kick that enable gives the tail mirror's gate line is cancelled by a MIM
+from each unit group's switch-gate complement. The cancellation tracks the
+kick to about 2 mV at typ but leaves the gate line 7 to 8 mV off its level
+at slow and fast, and the frequency follows the gate line back with a time
+constant near 25 ns there. From ``make settle-check``
 (doc/settle_check.csv), extracted, 120 ns runs at a 1.5 ps step; the
-1000 ppm time and the movement are read cycle by cycle from the same runs.
+1000 ppm time is read cycle by cycle, and the movement is the change of the
+mean frequency between the two 20 ns spans, from the same runs.
 
 .. list-table::
    :header-rows: 1
@@ -234,43 +334,28 @@ time constant near 13 ns. From ``make settle-check``
      - Within 40 ppm
      - Movement between 80 to 100 ns and 100 to 120 ns
    * - typ, 27 C
-     - 18.3 ns
-     - 36.0 ns
-     - -5.8 ppm
+     - 5.0 ns
+     - 9.1 ns
+     - -0.3 ppm
    * - slow, 0 C
-     - 20.0 ns
-     - 49.2 ns
-     - +1.7 ppm
+     - 3.5 ns
+     - 76.2 ns
+     - +19.9 ppm
    * - fast, 70 C
-     - 16.5 ns
-     - 33.0 ns
-     - -4.4 ppm
+     - 6.0 ns
+     - 53.8 ns
+     - -3.8 ppm
+
+Before the cancellation the same runs gave 36.0, 49.2 and 33.0 ns to
+40 ppm.
 
 A search started a few microseconds after enable does not see this
 settling.
 
-With en low the IP draws the current below at its operating point. It is the
-reference branch, the PMOS gate replica, the keeper (half a tail unit,
-about 31 uA, which holds the tail and the tank's common mode while en is
-low so that the 0.5 mA tail starts the core at once), the bias dividers and
-the coarse bank's rest follower. Each figure is disabled_ua of one
-``signoff sim signoff/haltank.toml lo --corner C`` on the present design,
-extracted, and matches the signoff run recorded in the README.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Current with en low
-   * - typ, 1.2 V, 27 C
-     - 148.6 uA
-   * - slow, 1.08 V, 0 C
-     - 133.8 uA
-   * - fast, 1.32 V, 70 C
-     - 175.4 uA
-
-The design review bounds it at 192 uA at fast. Before the keeper and the
-smaller replica it was 136.2, 120.5 and 163.7 uA.
+In standby the keeper feeds half a tail unit, about 31 uA, into the tail.
+It holds the tail and the tank's common mode near their running levels, so
+that the 0.5 mA tail starts the core at once. The standby current is given
+under Modes.
 
 A coarse hop flips all seven coarse bits at 63 to 64. The hop bench starts
 the oscillator settled at 63,110, steps every code pin at 36 ns with a 50 ps
@@ -476,14 +561,22 @@ stopped, and 1 to decide.
 A search that meets no_lo ends at that window with done set and the codes
 where it stopped.
 
+The search does not yet guard against a reference that stops inside a
+window (doc/design_review.rst, cases D4 and N5). A stop of a few hundred
+microseconds can end the search at wrong codes with no status bit set, and
+a reference that never returns leaves done low. Firmware must keep the
+reference running through a search and give up on a search that has not
+raised done within 14.9 ms.
+
 Firmware sequence
 ~~~~~~~~~~~~~~~~~
 
-1. Hold rst_n low, then release it with ref_clk running. Raise en, and give
-   the LO a few microseconds before the first search.
+1. Hold rst_n low, then release it with ref_clk running. Wake the IP as
+   given under Modes (reference on, pd low with en low, the wake time, then
+   en high), and give the LO a few microseconds before the first search.
 2. Set target for the channel and fine_only to 0, and raise start.
 3. Wait for done, then read the status. no_lo means that the LO or the
-   divider is not running (check en and the divider, then search again).
+   divider is not running (check pd, en and the divider, then search again).
    above_range or below_range means that the channel is outside the
    oscillator's range at this temperature and corner.
 4. With no status bit set, the codes are in place and fine lies in 32 to 95
@@ -618,7 +711,7 @@ leaves out:
 - noise of every kind. The phase noise row is a Leeson estimate on the
   transistors.
 - supply and bias dynamics. i_max and v_k are fixed at the operating point,
-  and en, iref, amp and start-up are not modelled.
+  and pd, en, iref, amp and start-up are not modelled.
 - the common mode and the coarse plates. The model has one differential
   port, so the off plates' pumping after enable or a hop, and the hop's
   1.07 % excursion, are not in it.
@@ -663,3 +756,22 @@ The model's step comes out 0.7 to 0.9 % low and its frequency 0.3 to 0.6 %
 low. At 0.8 mA, where the running core carried about 11 fF more than at its
 operating point, the model read 0.2 to 0.8 % high and its step 4 to 6 %
 high.
+
+Area
+----
+
+Only the fine array is drawn so far. It is 34.7 by 53.3 um (1852 um2) and
+passes the kit's DRC deck and LVS against cells/fine_array.sp in
+``signoff run signoff/fine_array.toml``, which also extracts it for every
+oscillator bench. The core, the tail, the buffers, both banks' MIMs and
+switches and the padding MIM are schematics, and the fine bank's decoder is
+a netlist of kit cells, so the area of the whole IP is not known yet.
+
+The code search and the fine decoder, routed beside the IP by ``make flow``,
+take a core of 155.5 by 151.2 um at 49.6 % utilisation (``signoff sim
+signoff/haltank.toml flow --corner typ``, doc/code_search.rst).
+
+.. figure:: fine_array.png
+
+   The drawn fine array, 34.7 by 53.3 um, from layout/fine_array.py
+   (``make layout-png``).

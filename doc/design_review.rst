@@ -14,6 +14,15 @@ read once more with the landed records, which added cases M1 to M5. Cases M3
 to M5 concern the core's bias, which was changed last, with the operating
 point as its own case.
 
+With every row of the specification signed off, the landed design was read
+again as an integrator meets it: the netlists, the lo and startup waveforms
+at slow, the noise runs, the search RTL against further cases and the
+flow's reports. Every case of that reading was seen in a run or read in a
+file, and gave cases D1 to D6. The work beyond the specification was then
+read against the landed netlists and RTL by hand calculation, which gave
+cases N1 to N5. Cases marked as later work are not covered yet, and the last
+column names the run that will cover them.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 10 40 30 25
@@ -153,7 +162,8 @@ point as its own case.
        every simulation uses KLU, and faults aim at short benches (span and
        LVS). .ci/run on a clean clone took 124 CPU-minutes and 21.4 minutes
        on 8 cores, under the 150 CPU-minutes.
-     - CPU-minutes and wall time of the whole run, recorded in the README.
+     - CPU-minutes and wall time of the whole run, recorded in
+       doc/verification.rst (Run cost).
    * - L2
      - serious
      - Code search bench. One fine step moves the half-period of LO/16 by
@@ -231,7 +241,7 @@ point as its own case.
        4.1 of them. At 0.5 mA it took 18.5 minutes and 107.5 CPU-minutes
        on a clean clone, with six short simulations beside it for a while.
      - Wall time and CPU-minutes of the whole run, and each bench's time
-       from its run folders, in the README.
+       from its run folders, in doc/verification.rst (Run cost).
    * - M2
      - serious
      - Tracking at the new bias. The search leaves fine anywhere in 32 to
@@ -287,3 +297,146 @@ point as its own case.
      - The drift stretch row at three corners in `signoff run
        signoff/haltank.toml` (extracted): -29.6, +0.2 and +32.3 ppm/C at
        slow, typ and fast, with the attempts in doc/failures.rst.
+   * - D1
+     - serious
+     - Coverage once drawn. At the worst crossing all off reads 2.5773 GHz,
+       13.6 fF (differential) from 2.55 GHz. The schematics carry 0.1 fF on
+       each coarse plate, and the kit's cap_cmim has no bottom plate. With
+       0.5 fF a plate the span bench at slow gave an all-off coarse
+       capacitance of 73.1 fF against 55.9 fF, which puts the crossing near
+       2.543 GHz, below its limit.
+     - Bottom-plate estimates in every undrawn MIM. The coarse bank is drawn
+       next, with the heavier plate on the tank side, and its range is
+       re-balanced on its own extraction. The crossings are then run again.
+     - Later work, not covered yet: cover_off and cover_on on the extracted
+       coarse bank at three corners, and ``make crossed``.
+   * - D2
+     - serious
+     - The inductor sat inside the top cell with no tank pins, so the IP
+       could not be wired to the receiver's inductor. The coverage margins
+       at the crossed corners allow only about 5.88 to 6.13 nH with no
+       capacitance to ground.
+     - Tank pins tp and tn on the IP. Every testbench places
+       cells/inductor.sp on them (benches/osc_pins.sp), and the datasheet
+       states the inductance window.
+     - Every bench, through the IP's new top level, and
+       doc/inductor_window.rst, written by ``make datasheet-table`` from the
+       coverage rows of the whole signoff run and included in the
+       datasheet.
+   * - D3
+     - serious
+     - The code search counts an LO divided by 16 that nothing builds. A kit
+       flip-flop (dfrbp_1, Q_N to D) divided 2.0 GHz by 2, but 2.4 GHz by 4
+       and 2.75 GHz by 5 at ss, 1.08 V, 0 C.
+     - A prescaler in the IP: two dynamic divide-by-2 stages at transistors,
+       then kit cells, enabled by div_en.
+     - Later work, not covered yet: a prescaler row at every corner.
+   * - D4
+     - serious
+     - A reference stopped for 300 us inside the window of coarse bit 6
+       ended the search at 62,0 (-6158 ppm) with no status bit, and 450 us
+       wrapped the 17-bit count and raised no_lo. count is not written on
+       the no_lo exits, and an LO that halves in the final window raises
+       nothing.
+     - A saturating count with an overflow flag in the LO domain, count
+       written on every exit, a check of the final window, and a last
+       window that picks the nearer of the last two codes.
+     - Later work, not covered yet: cases of tb/code_search_tb.sv (see N5).
+   * - D5
+     - moderate
+     - With en low the IP draws 134 to 175 uA (reference 50.5, replica
+       30.4, keeper 30.5, follower 5.3, ladders 17 uA) and has no sleep.
+     - pd turns every bias branch off, at most 1 uA at every corner, and the
+       bias settles within 1 us after pd falls.
+     - The rows sleep_current (benches/sleep.sp) and wake_time
+       (benches/wake.sp) at every corner, and standby_current (the lo
+       bench, at most 192 uA) at every corner.
+   * - D6
+     - labelling
+     - The noise bench's passive run held en low, so the keeper ran the
+       pairs at 15.3 uA each. At slow it printed R_p = 2676 ohm and
+       Q = 14.4, above the inductor's own Q. With the keeper's switch held
+       off it gave 875 ohm and 9.5. The phase-noise estimate itself agrees
+       within 0.01 dB.
+     - The passive run holds the core truly off.
+     - The pnoise bench's passive run, with en low and the reference
+       source stopped, must print a Q at or below the inductor's at every
+       corner. It printed Q = 9.14, 9.56 and 8.18 (R_p = 878, 888 and
+       820 ohm) at typ, slow and fast, and the phase noise moved by under
+       0.1 dB (-114.11, -115.73 and -111.34 dBc/Hz), in ``signoff run
+       signoff/haltank.toml``.
+   * - N1
+     - serious
+     - CI time with the coarse bank drawn. Magic extracts every unit and
+       finger as its own device (the fine array came out at 406 devices, 116
+       of them shorted dummies). The coarse bank would come out near 750
+       devices where its schematic has 64, and the oscillator near 1,300
+       instead of 620. The transistor transients, most of the whole run's
+       CPU time, would roughly double, to 165 to 200 CPU-minutes with the
+       new benches.
+     - One cover_off at typ on the extracted bank is timed before the bank
+       lands. If the whole run would pass 180 CPU-minutes, the bank is
+       signed off on a project netlist (``extracted = "path"``) that merges
+       each bit's parallel devices and drops the shorted dummies.
+     - Later work, not covered yet: CPU-minutes of the whole run and of each
+       bench, recorded when the bank lands.
+   * - N2
+     - serious
+     - Model fault once the bank is drawn.
+       coarse_bit6_on_bit5_driver.patch edits cells/coarse_bank.sp, but
+       with the layout key every bench reads the extracted bank, so
+       model_coarse_step stays at 2.709 MHz and nothing is caught (case L4
+       again).
+     - The fault moves to the layout script, with ``build = "make layout"``
+       in its entry, or to a slip in a cell that stays schematic and still
+       moves a model row.
+     - Later work, not covered yet: the faults check once the coarse bank
+       is drawn.
+   * - N3
+     - serious
+     - Quiet enable. An idle tail unit sits in triode with its drain at vdd
+       and gives up about 150 fC as it saturates, which is the 33 mV drop
+       of the gate line (about 5 pF) at slow, and pbias jumps from 71 to
+       112 mV for about 10 ns. Holding the drains at their running level
+       makes the units conduct, which is steering and raises standby by
+       0.5 mA, past the bound of M3. The settled-start benches, which never
+       toggle en, still read 200 to 580 ppm low, because the PMOS gates'
+       22 kohm bias (about 13 ns) sets the settling, so a quiet enable would
+       still leave 33 to 49 ns to 40 ppm.
+     - The kick is cancelled by dummy charge injection where that is cheap,
+       with no standby current, and the residual is printed. The frequency
+       settling stays open, traced to the PMOS gate bias.
+     - The startup bench prints the gate line's drop, its largest
+       excursion from 1 ns after enable on, and the pbias peak at each
+       corner. With a MIM of 23 fF a unit on each group's complement the
+       drop is 18 to 30 mV (38 to 59 mV without), and from 1 ns after
+       enable the gate line stays within 2.2 to 8.1 mV of its standby level.
+       The frequency settling item stays in signoff/pending.
+   * - N4
+     - serious
+     - Sleep current. With the reference stopped, the benches' 1 Mohm on
+       iref still draws about 1.1 uA through the diode at fast, and a
+       pull-up on the gate line would draw 1.3 uA. With en high in sleep,
+       the buffers' headers follow en and both self-biased inverters idle
+       at their trip points, hundreds of uA.
+     - A series switch opens iref in sleep, and pd overrides en inside the
+       IP. The sleep bench steps the reference source to zero and keeps its
+       1 Mohm.
+     - The sleep_current row (benches/sleep.sp) at every corner, with every
+       code and amp pin low and then high and en high, and the wake_time
+       (benches/wake.sp) and standby_current rows.
+   * - N5
+     - serious
+     - Stopped reference. Every decision is clocked by the reference, so a
+       reference that stops and never returns leaves done low for ever (case
+       R4). A 20 us stop in the fine bit 1 window at 2.44 GHz adds about
+       3,050 counts, under the overflow guard of about 88,000, and lands one
+       or two steps off (up to 59 ppm) inside a final band of two steps.
+     - The overflow is flagged in the lo_div16 domain and ends the search
+       with a status bit once the reference runs again. The datasheet gives
+       the longest search time, 14.9 ms, for a firmware time-out. The final
+       band is 3 counts (about 38 ppm), since a clean search with the
+       nearer-code window ends within about 2.5.
+     - Later work, not covered yet: cases of tb/code_search_tb.sv for a
+       300 us stop in a coarse window, a 450 us stop, a 20 us stop in a fine
+       window and an LO that halves in the final window.

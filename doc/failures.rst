@@ -370,15 +370,64 @@ Operating point
   elsewhere, where at 0.8 mA seven of the twelve had held 100 ppm. The
   track steps still held within 0.33 %. The window reads lower at 0 C than
   at 70 C, so the drift row, read in the window, comes out more positive
-  than the settled drift (README, Simulation settings). The start is
+  than the settled drift (doc/verification.rst, Simulation settings). The start is
   unchanged and the item stays in signoff/pending.
 - With the keeper, signoff noted that the start-up bench's operating point
   at fast, 70 C converged only by ngspice's transient fallback. Without the
   keeper (its switch held off) and on the design at 0.8 mA it converged by
   gmin stepping. A .nodeset on the tail and the tank nodes lets gmin
   stepping converge, to the same node voltages to six digits as the
-  fallback (README, Simulation settings), so the bench keeps its start and
+  fallback (doc/verification.rst, Simulation settings), so the bench keeps its start and
   the note stands.
+
+Modes
+-----
+
+- The first cancellation of the enable kick hung MIMs of 15 to 30 fF a unit
+  from the tail's gate line onto the run net. run comes from one small
+  inverter, which also feeds the amplitude decode, so its edge stretched to
+  about 2 ns and the amplitude units' switches closed up to 1.5 ns after the
+  fixed units'. The fixed units' drains fell before any lift reached the
+  gate line. At slow, 0 C the drop went from 38.4 to 21.7, 21.4 and 21.2 mV
+  for 15, 23 and 30 fF a unit (the start-up deck of `signoff sim
+  signoff/haltank.toml startup --corner slow` run directly in ngspice with
+  the tail changed, not kept), so the size no longer mattered. Each unit
+  group's MIM now has its own inverter driven from that group's switch gate
+  net, and run keeps its own fast edge. 20 and 26 fF a unit bracketed the
+  charge at typ, slow and fast (26 fF left the gate line up to 12 mV high
+  at slow, 20 fF up to 12 mV low at fast), and 23 fF went in. In
+  `signoff run signoff/haltank.toml` the peak drop is now 18 to 30 mV, and
+  from 1 ns after enable the gate line stays within 2.2 to 8.1 mV of its
+  standby level. Without the MIMs the direct runs at typ 27 C, slow 0 and
+  70 C and fast 70 C gave a drop of 38 to 59 mV, and the gate line was 37 to
+  49 mV low at 2 ns and still 14 to 19 mV low at 12 ns. The
+  peak that remains lasts about 0.1 ns, while the units' drains fall ahead
+  of the inverters' edge.
+- The kick had been speeding the start. A lower gate line gives every unit
+  more current for the first nanoseconds, and the cancellation takes that
+  away. At slow, 70 C the start-up to 0.5 Vpp went from 6.7 to 10.4 ns, and
+  at typ, 27 C from 3.3 to 5.1 ns (the same decks run directly in ngspice).
+  That is still a quarter of the 40 ns row and inside the 20 ns floor kept
+  for it, so the cancellation stays.
+- The MIMs track the kick at typ only. `make settle-check` with them gave
+  9.1 ns from enable to 40 ppm at typ, against 36.0 ns before, but 76.2 ns
+  at slow and 53.8 ns at fast, against 49.2 and 33.0 ns. At slow the
+  frequency starts 857 ppm low and at fast 434 ppm high, and both return
+  with a time constant near 25 ns, the gate line's own. A MIM gives back a
+  charge that follows vdd, while a unit's follows its overdrive, so the
+  gate line is left 7 to 8 mV off at slow and fast (gate_late_mv). PMOS
+  dummies of the units' length on the gate line, their source and drain on
+  the same complements, invert at the units' own overdrive. In the start-up
+  deck run directly in ngspice at typ 27 C, slow 0 and 70 C and fast 70 C
+  (not kept), dummies of 30 % of a unit's width left the gate line 9.0 to
+  12.5 mV low at 6 ns and dummies of 45 % 3.7 to 5.8 mV low, the same at
+  every corner within 2.1 mV, where the MIMs of 20 and 26 fF a unit spread
+  over 9 mV. About 55 % would bring every corner within about 1.5 mV by
+  extrapolation. That change has not been run through signoff or
+  `make settle-check`, and the MIMs stay until it is.
+- The first lo run with the iref pin's compliance printed no figure:
+  v(iref) was not in the bench's save list, so the operating point after the
+  transient had no such vector and the run was void. The pin is now saved.
 
 Model and its benches
 ---------------------
