@@ -302,53 +302,84 @@ were taken with seven to nine simulations sharing the 8 cores.
 Run cost
 --------
 
-.ci/run on a clean clone of the design at 0.5 mA (b3a2a66), with an empty
-HOME, took 18.5 minutes and 107.5 CPU-minutes (user time) in all, pytest and
-signoff/fine_array.toml included. The ceiling is 180 CPU-minutes, which
-keeps a 2-core machine inside CI's 120 minutes. Six short ngspice runs of
-about 2.5 minutes each shared the machine with it for a while. A second
-clean-clone run, on 69c69cd with the same circuits and benches, took
-16.6 minutes and 107.3 CPU-minutes. Its figures equal those of the working
-tree's signoff run in the README's results table to the last digit.
+.ci/run on a clean clone of the design with the sleep switches (efe54b2),
+with an empty HOME, took 25.1 minutes and 172.4 CPU-minutes (user time) in
+all, pytest and signoff/fine_array.toml included, with nothing else running.
+The ceiling is 180 CPU-minutes, which keeps a 2-core machine inside CI's
+120 minutes. Its figures equal those of the working tree's signoff run in
+the README's results table to the last digit. The new benches cost
+4.5 CPU-minutes (sleep) and 7.1 CPU-minutes (wake) over the three corners,
+each run alone with ``signoff sim signoff/haltank.toml BENCH --corner
+typ,slow,fast``.
+
+The design before the sleep switches took 15.2 to 18.5 minutes and 99.2 to
+107.5 CPU-minutes on clean clones (b3a2a66, 69c69cd, c3eb5ee). The new
+benches account for about 12 of the rise. The rest came with every bench
+running slower, those that did not change as well: the flow took 6.9
+minutes against 4.3 and the logic bench 2.1 against 1.1. The same lo run at
+typ with the same circuit took 123 and then 149 CPU-seconds a few minutes
+apart on this machine, so the machine's own speed moves by some 20 %, and a
+run near the ceiling needs to be watched.
 
 From the first to the last file written in each bench's run folder, with
-eight simulations sharing the cores, the benches took the times below. Each
-runs on one thread except the model bench, which runs its two transistor
-transients side by side, and the flow, which runs OpenROAD on four.
+eight simulations sharing the cores, the benches of that run took the times
+below. Each runs on one thread except the model bench, which runs its two
+transistor transients side by side, and the flow, which runs OpenROAD on
+four.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Minutes
-   * - cover_off
-     - 5.2
+     - Before the sleep switches
    * - drift
+     - 7.1
      - 4.6
    * - flow
+     - 6.9
      - 4.3
-   * - model
-     - 3.9
    * - fine_dnl
+     - 5.8
      - 3.7
-   * - cover_on
-     - 3.7
+   * - model
+     - 5.7
+     - 3.9
+   * - cover_off
+     - 5.1
+     - 5.2
    * - track
+     - 5.0
      - 3.5
    * - lo
+     - 5.0
      - 3.1
    * - startup
+     - 4.3
      - 2.9
    * - pnoise
+     - 4.3
      - 2.9
+   * - wake
+     - 4.2
+     -
    * - model_sweep
+     - 2.7
      - 1.3
-   * - span
-     - 1.2
+   * - cover_on
+     - 2.6
+     - 3.7
    * - logic
+     - 2.1
      - 1.1
+   * - sleep
+     - 1.9
+     -
+   * - span
+     - 1.6
+     - 1.2
 
-The three faults took 114 s. ``signoff run signoff/fine_array.toml`` takes
+The three faults took 158 s. ``signoff run signoff/fine_array.toml`` takes
 under a minute.
 
 At 0.8 mA the same script took 13.5 minutes and 90.3 CPU-minutes here with
