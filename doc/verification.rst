@@ -390,5 +390,7 @@ benches. The ratio between the two machines is not settled (123 there
 against 79 here for one script, 124 against 59 for another), and the next
 run there must be recorded.
 
-``make`` on a clean clone with an empty HOME took 3.9 minutes and
-26.5 CPU-minutes at 0.5 mA (b3a2a66), and left the tree as committed.
+``make`` on a clean clone with an empty HOME took 6.0 minutes and
+40.8 CPU-minutes with the sleep switches (72bc920), and left the
+tree as committed. Before them it took 3.9 minutes and 26.5 CPU-minutes
+(b3a2a66).
