@@ -158,6 +158,11 @@ def frequency_settle_time(time, value, tolerance, after, average=8, final_cycles
     return crossings[last + 1] - after
 
 
+def time_mean(time, value):
+    """Mean of a sampled value over its time span, each sample weighted by its interval."""
+    return np.trapezoid(value, time) / (time[-1] - time[0])
+
+
 def level_settle_time(time, value, band, after, final_from):
     """Time from after until value stays within band of its mean from final_from to the end.
     The crossing back into the band is interpolated between samples."""
@@ -169,7 +174,7 @@ def level_settle_time(time, value, band, after, final_from):
     late = time >= final_from
     if np.count_nonzero(late) < 2:
         raise WaveformError(f"fewer than two samples after {final_from:g} s")
-    final = np.trapezoid(value[late], time[late]) / (time[late][-1] - time[late][0])
+    final = time_mean(time[late], value[late])
     if abs(value[late][-1] - value[late][0]) > band:
         raise WaveformError(f"still moving by more than {band:g} from {final_from:g} s to the end")
     keep = time >= after

@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 from freq import (BOLTZMANN, WaveformError, frequency, leeson_dbc, level_settle_time, mean_step,
-                  read_wrdata, resonance, running_capacitance, settle_time)
+                  read_wrdata, resonance, running_capacitance, settle_time, time_mean)
 
 FINE_CODES = 127
 STARTUP_SWING = 0.5     # V peak to peak, differential
@@ -91,7 +91,7 @@ def wake():
     print(f"time_ns = {slowest * 1e9:.2f}")
 
     window = (time >= final_from) & standby
-    current = np.trapezoid(wave["supply"][window], time[window]) / (time[window][-1] - time[window][0])
+    current = time_mean(time[window], wave["supply"][window])
     print(f"standby_ua = {current * 1e6:.3f}")
     start = settle_time(time, wave["vd"], STARTUP_SWING, after=enabled)
     print(f"start_ns = {start * 1e9:.3f}")
