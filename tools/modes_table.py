@@ -1,15 +1,14 @@
 import argparse
 import math
 import os
-import re
 import sys
 
 from datasheet_table import CONFIG, ROOT, VALUES, TableError, read_values, run_words
+from signoff_runs import printed_texts
 
 TABLE = "doc/datasheet_modes.rst"
 COMMAND = "make datasheet-table"
 CORNERS = ["typ", "slow", "fast"]
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 # FIGURES
@@ -28,19 +27,17 @@ def printed(runs, bench, folder, log, name):
     """A figure that a bench printed as 'name = number' in one run's log."""
     path = os.path.join(runs, bench, folder, log)
     try:
-        with open(path, errors="replace") as handle:
-            lines = [line.strip() for line in handle]
+        texts = printed_texts(path)
     except FileNotFoundError:
         raise TableError(f"{path}: no such file; it is written by signoff run {CONFIG}") from None
-    texts = [match.group(2) for match in map(FIGURE.match, lines) if match and match.group(1) == name]
-    if not texts:
+    if name not in texts:
         raise TableError(f"{path}: no figure {name}")
     try:
-        value = float(texts[-1])
+        value = float(texts[name])
     except ValueError:
-        raise TableError(f"{path}: {name} = {texts[-1]!r} is not a number") from None
+        raise TableError(f"{path}: {name} = {texts[name]!r} is not a number") from None
     if not math.isfinite(value):
-        raise TableError(f"{path}: {name} = {texts[-1]} is not finite")
+        raise TableError(f"{path}: {name} = {texts[name]} is not finite")
     return value
 
 

@@ -25,12 +25,17 @@ def run_folder(bench, where=""):
     return os.path.join(RUNS.format(bench=bench), folder)
 
 
-def figures(folder):
-    """Figures that a bench's post script printed, at full precision."""
-    values = {}
-    with open(os.path.join(folder, "post.log")) as handle:
+def printed_texts(path):
+    """Every 'name = value' line of a log, as text, the last of each name."""
+    texts = {}
+    with open(path, errors="replace") as handle:
         for line in handle:
             match = FIGURE.match(line.strip())
             if match:
-                values[match.group(1)] = float(match.group(2))
-    return values
+                texts[match.group(1)] = match.group(2)
+    return texts
+
+
+def figures(folder):
+    """Figures that a bench's post script printed, at full precision."""
+    return {name: float(text) for name, text in printed_texts(os.path.join(folder, "post.log")).items()}
