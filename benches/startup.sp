@@ -5,10 +5,10 @@
 .include benches/osc_pins.sp
 
 .param amp=4 coarse=127 fine=127 en_at=1n
-.param kick=0
 
-* The slowest corner holds 0.5 Vpp by about 12.6 ns, which leaves 12 cycles of check.
-.param startup_stop=18n
+* The slowest corner (slow, 70 C) holds 0.5 Vpp about 13 ns after en from 1 mV, which leaves
+* some 18 cycles of check.
+.param startup_stop=22n
 .csparam startup_stop={startup_stop} en_at={en_at}
 
 * STEP
@@ -16,15 +16,26 @@
 * not move it. Halving the step to 1.5 ps left it within one cycle.
 .param max_step=3p
 
-* 1 mV differential imbalance about the operating point with en low
-.ic v(tp)={kick + 0.5m} v(tn)={kick - 0.5m}
+* START
+* 1 mV across the tank at en_at with no current in its inductor. The operating point with en
+* low is balanced, and a current pulse across the tank ends as en starts to rise. It lasts
+* 20 ps, a twentieth of a period, so the inductor carries about 2 uA at en_at (1.8 uA at typ,
+* 0 C). A first run to en_at reads the step that seed_guess gives on this corner's tank at
+* these codes, and the start-up run scales the pulse to 1 mV.
+.param start=1m seed_guess=50u seed={seed_guess}
+.csparam start={start} seed_guess={seed_guess}
+iseed tn tp pulse(0 {seed} {en_at - 20p} 5p 5p 10p 1)
 .save v(tp) v(tn) v(en) v(xdut.xtail.gate) v(xdut.pbias)
 
 .control
 set num_threads=1
-op
-let common = v(tp)
-alterparam kick = $&common
+tran 1p $&en_at 0 $&step_limit
+let vd = v(tp) - v(tn)
+meas tran seed_step find vd at=$&en_at
+let seed_size = seed_guess * start / seed_step
+let seed_fc = 1e15 * 15p * seed_size
+echo "seed_fc = $&seed_fc"
+alterparam seed = $&seed_size
 reset
 tran 1p $&startup_stop 0 $&step_limit
 let vd = v(tp) - v(tn)

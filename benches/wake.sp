@@ -7,19 +7,24 @@
 * SEQUENCE
 * The run starts at the operating point in sleep with the reference stopped. At 10 ns pd
 * falls and the reference source steps back to 50 uA. en rises 1.5 us later, so the last
-* 100 ns before it give every node's standby value.
+* 100 ns before it give every node's standby value. With asleep=0 the run starts awake in
+* standby instead and en rises at 10 ns.
 .param amp=4 coarse=64 fine=64
-.param pd_from=1 pd_to=0 pd_at=10n ref_from=0 ref_to=1 ref_at=10n
-.param standby_for=1.5u
+.param asleep=1
+.param pd_from={asleep} pd_to=0 pd_at=10n ref_from={1 - asleep} ref_to=1 ref_at=10n
+.param standby_for={asleep * 1.5u}
 .param en_at={10n + standby_for}
 .param wake_stop={10n + standby_for + 20n}
-.csparam wake_stop={wake_stop}
+.csparam wake_stop={wake_stop} en_at={en_at}
 
-* START SEED
-* After the wake the tank is balanced, so a 20 ps current pulse across it at enable gives the
-* 1 mV differential imbalance of the start-up bench (0.72 fC on the 0.72 pF tank at 64,64).
-.param seed=72u
-iseed tp tn pulse(0 {seed} {en_at} 10p 10p 0 1)
+* START
+* 1 mV across the tank at en_at with no current in its inductor, as in the start-up bench: a
+* 20 ps current pulse across the tank that ends as en starts to rise. A first short run,
+* awake in standby, reads the step that seed_guess gives on this corner's tank at these
+* codes, and the wake run scales the pulse to 1 mV.
+.param start=1m seed_guess=50u seed={seed_guess}
+.csparam start={start} seed_guess={seed_guess}
+iseed tn tp pulse(0 {seed} {en_at - 20p} 5p 5p 10p 1)
 
 * STEP
 * The step is held to 1 ns, and the truncation error sets it once the oscillator runs. A
@@ -40,6 +45,17 @@ iseed tp tn pulse(0 {seed} {en_at} 10p 10p 0 1)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+alterparam asleep = 0
+reset
+tran $&wake_step $&en_at
+let vd = v(tp) - v(tn)
+meas tran seed_step find vd at=$&en_at
+let seed_size = seed_guess * start / seed_step
+let seed_fc = 1e15 * 15p * seed_size
+echo "seed_fc = $&seed_fc"
+alterparam asleep = 1
+alterparam seed = $&seed_size
+reset
 tran $&wake_step $&wake_stop
 
 * RECORD

@@ -13,7 +13,11 @@ Every figure here is from the design at 0.5 mA (amplitude code 4), with the
 drawn fine array extracted and the coarse bank with its rest-biased off
 plates, before the sleep switches and the enable kick's cancellation. Those
 changed the locked corners' figures by under 0.01 % in frequency and have
-not been run at the crossings. The oscillator benches start as signoff runs them
+not been run at the crossings. The start-up times here are from the
+start-up bench's earlier start, 1 mV held across the tank in its operating
+point, which left about 110 uA in the inductor. At the locked corners the
+present start, 1 mV with no current in the inductor, reads 1.6 to 2.5 ns
+longer. The oscillator benches start as signoff runs them
 (two settling passes, read over 1 to 6 ns), whose window reads 200 to
 580 ppm below the same run read over 24 to 29 ns at the locked corners
 (doc/settle_check.csv), about a twentieth of the coverage margins below. The

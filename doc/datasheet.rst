@@ -152,8 +152,11 @@ power is the lo bench's power_mw, which the power row judges at typ only
 and which the bench also prints at slow and fast. The wake time is the
 wake_time row, and its slowest nodes are the off coarse plates at every
 corner. The start-up time is the startup row. The start-up after a wake is
-printed by the wake bench, which raises en 1.5 us after pd falls and seeds
-the tank with 0.72 fC across it (1 mV at 64,64). Every figure is from
+printed by the wake bench, which raises en 1.5 us after pd falls. Both
+benches start the tank from 1 mV with no current in the inductor: a 20 ps
+current pulse across the tank ends as en starts to rise, scaled by a first
+short run to the corner's tank at the bench's codes (0.65 to 0.73 fC at
+64,64, 0.76 to 0.86 fC at 127,127). Every figure is from
 ``signoff run signoff/haltank.toml``, extracted.
 
 pd overrides en inside the IP, so the buffers, the tail's switches and the
@@ -307,21 +310,25 @@ rollovers, and without mismatch between 0.925 and 1.082 LSB.
 
 .. figure:: startup_typ.png
 
-   Start-up with every cap on (codes 127,127), en raised at 1 ns from a 1 mV
-   imbalance, at 0 and 70 C. ``make results``, typ, extracted. The swing
-   reaches 0.5 Vpp after 3.7 ns at 0 C and 7.8 ns at 70 C.
+   Start-up with every cap on (codes 127,127), en raised at 1 ns from 1 mV
+   across the tank with no current in the inductor, at 0 and 70 C.
+   ``make results``, typ, extracted. The swing reaches 0.5 Vpp after 5.7 ns
+   at 0 C and 9.8 ns at 70 C.
 
 Enable, disable and the coarse hop
 ----------------------------------
 
-After enable at codes 64,64 the frequency comes within 40 ppm of its final
-value (the mean of a 120 ns run's last 40 cycles) as below. While en is low
-the keeper holds the tank's common mode near its running level, and the
-kick that enable gives the tail mirror's gate line is cancelled by a MIM
-from each unit group's switch-gate complement. The cancellation tracks the
-kick to about 2 mV at typ but leaves the gate line 7 to 8 mV off its level
-at slow and fast, and the frequency follows the gate line back with a time
-constant near 25 ns there. From ``make settle-check``
+After enable at codes 64,64, from the start-up bench's 1 mV start, the
+frequency comes within 40 ppm of its final value (the mean of a 120 ns run's
+last 40 cycles) as below. While en is low the keeper holds the tank's common
+mode near its running level, and the kick that enable gives the tail
+mirror's gate line is cancelled by a MIM from each unit group's switch-gate
+complement. The cancellation tracks the kick to about 2 mV at typ but leaves
+the gate line 7 to 8 mV off its level at slow and fast. 15 ns after enable
+the frequency (a mean over 8 cycles) reads 237 ppm low at typ and returns
+with a time constant near 14 ns, that of the PMOS gates' 22 kohm bias; at
+slow it reads 1034 ppm low and at fast 255 ppm high, and both return with a
+time constant near 22 ns. From ``make settle-check``
 (doc/settle_check.csv), extracted, 120 ns runs at a 1.5 ps step; the
 1000 ppm time is read cycle by cycle, and the movement is the change of the
 mean frequency between the two 20 ns spans, from the same runs.
@@ -334,20 +341,17 @@ mean frequency between the two 20 ns spans, from the same runs.
      - Within 40 ppm
      - Movement between 80 to 100 ns and 100 to 120 ns
    * - typ, 27 C
-     - 5.0 ns
-     - 9.1 ns
-     - -0.3 ppm
+     - 6.1 ns
+     - 38.3 ns
+     - +2.1 ppm
    * - slow, 0 C
-     - 3.5 ns
-     - 76.2 ns
-     - +19.9 ppm
+     - 16.5 ns
+     - 80.8 ns
+     - +25.4 ppm
    * - fast, 70 C
-     - 6.0 ns
-     - 53.8 ns
-     - -3.8 ppm
-
-Before the cancellation the same runs gave 36.0, 49.2 and 33.0 ns to
-40 ppm.
+     - 6.8 ns
+     - 50.9 ns
+     - -3.3 ppm
 
 A search started a few microseconds after enable does not see this
 settling.

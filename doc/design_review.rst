@@ -18,8 +18,9 @@ With every row of the specification signed off, the landed design was read
 again as an integrator meets it: the netlists, the lo and startup waveforms
 at slow, the noise runs, the search RTL against further cases and the
 flow's reports. Every case of that reading was seen in a run or read in a
-file, and gave cases D1 to D6. The work beyond the specification was then
-read against the landed netlists and RTL by hand calculation, which gave
+file, and gave cases D1 to D6; a later reading of the start-up waveforms
+gave D7. The work beyond the specification was then read against the
+landed netlists and RTL by hand calculation, which gave
 cases N1 to N5. Cases marked as later work are not covered yet, and the last
 column names the run that will cover them.
 
@@ -365,6 +366,12 @@ column names the run that will cover them.
        820 ohm) at typ, slow and fast, and the phase noise moved by under
        0.1 dB (-114.11, -115.73 and -111.34 dBc/Hz), in ``signoff run
        signoff/haltank.toml``.
+   * - D7
+     - labelling
+     - Both start-up benches began near 10 mV pp: an .ic left 110 uA in the
+       inductor; the wake seed stayed on.
+     - 1 mV from a 20 ps pulse scaled to the tank.
+     - start_mvpp of both benches, every corner.
    * - N1
      - serious
      - CI time with the coarse bank drawn. Magic extracts every unit and
@@ -410,7 +417,7 @@ column names the run that will cover them.
        excursion from 1 ns after enable on, and the pbias peak at each
        corner. With a MIM of 23 fF a unit on each group's complement the
        drop is 18 to 30 mV (38 to 59 mV without), and from 1 ns after
-       enable the gate line stays within 2.2 to 8.1 mV of its standby level.
+       enable the gate line stays within 2.1 to 8.1 mV of its standby level.
        The frequency settling item stays in signoff/pending.
    * - N4
      - serious

@@ -409,8 +409,9 @@ Modes
   at typ, 27 C from 3.3 to 5.1 ns (the same decks run directly in ngspice).
   That is still a quarter of the 40 ns row and inside the 20 ns floor kept
   for it, so the cancellation stays.
-- The MIMs track the kick at typ only. `make settle-check` with them gave
-  9.1 ns from enable to 40 ppm at typ, against 36.0 ns before, but 76.2 ns
+- The MIMs track the kick at typ only. `make settle-check` with them, from
+  the start-up bench's earlier start (1 mV held by .ic, 110 uA in the
+  inductor), gave 9.1 ns from enable to 40 ppm at typ, against 36.0 ns before, but 76.2 ns
   at slow and 53.8 ns at fast, against 49.2 and 33.0 ns. At slow the
   frequency starts 857 ppm low and at fast 434 ppm high, and both return
   with a time constant near 25 ns, the gate line's own. A MIM gives back a

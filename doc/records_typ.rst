@@ -19,12 +19,12 @@ switches and the enable kick's cancellation in.
 - The fine sweep (coarse 64) runs from 2.4274 to 2.4183 GHz, monotonic, with
   77.2 kHz per code at the low end and 65.9 kHz at the high end as the
   divider ratio falls.
-- All caps on started in 3.714 ns at 0 C and 7.785 ns at 70 C, against
-  2.369 and 4.639 ns before the cancellation, which took away the extra
-  tail current that the kick gave at enable (doc/failures.rst, Modes).
+- All caps on started in 5.748 ns at 0 C and 9.819 ns at 70 C, from 1 mV
+  across the tank with no current in the inductor (the start-up bench of
+  doc/verification.rst).
 
-``make results JOBS=6`` took 19.7 minutes and 86.3 CPU-minutes (user time)
-on 8 cores shared with ``make settle-check`` and ``make datasheet``.
+``make results JOBS=3`` took 13.1 minutes and 34.0 CPU-minutes (user time)
+on 8 cores shared with ``make settle-check JOBS=5``.
 
 .. figure:: sweep_typ.png
 

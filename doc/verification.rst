@@ -60,9 +60,12 @@ its standby value, taken over the last 100 ns before en rises 1.5 us later,
 and a node still moving by more than 5 mV over those 100 ns fails the run.
 The step is held to 1 ns and the truncation error sets it once the
 oscillator runs, because a 3 ps maximum step over the whole run would cost
-some 500,000 steps. A 20 ps current pulse across the tank at enable gives
-the start-up bench's 1 mV imbalance, and the bench prints the time from en
-to 0.5 Vpp (tools/osc_post.py wake).
+some 500,000 steps. The tank then starts as in the start-up bench, from
+1 mV with no current in the inductor, the pulse scaled by a first short run
+that starts awake in standby (0.69 fC at typ). The bench prints the time
+from en to 0.5 Vpp, and the tank's differential peak-to-peak over the first
+cycle after the pulse as start_mvpp, which holds no limit
+(tools/osc_post.py wake).
 
 The startup bench also prints the enable kick at each corner: the drop of
 the mirror's gate line within 15 ns of enable, its largest excursion from
@@ -146,10 +149,18 @@ each AC-coupled node starts at its share of the kick. Each run of a two-run
 deck (track, drift) starts from the nominal 70 mV, which the deck keeps
 before its first analysis, so the two runs start alike.
 
-The start-up bench starts from the operating point with en low and a 1 mV
-offset, raises en at 1 ns with a 50 ps edge and runs 18 ns at a 3 ps
-maximum step, because the swing's envelope and not its phase sets the
-start-up time.
+The start-up bench starts from the operating point with en low, where the
+tank is balanced, and raises en at 1 ns with a 50 ps edge. A current pulse
+across the tank, 20 ps long and ending as en starts to rise, puts 1 mV
+across it; the inductor then carries about 2 uA (1.8 uA at typ, 0 C, in a
+run of the bench's deck made directly in ngspice and not kept). A first
+run to 1 ns reads the step that a 50 uA pulse gives on the corner's tank at
+the bench's codes, and the start-up run scales the pulse to 1 mV: 0.76 to
+0.86 fC at codes 127,127 over the corners and temperatures. The bench prints
+that start as start_mvpp, the tank's differential peak-to-peak over the
+last cycle before en rises, which holds no limit and reads 1.003 to
+1.006 mV. It runs 22 ns at a 3 ps maximum step, because the swing's
+envelope and not its phase sets the start-up time.
 
 Every simulation uses ngspice's KLU solver. On cover_off at typ, 0 C, run
 directly in ngspice with four runs side by side, it took 208 CPU-seconds
@@ -268,25 +279,28 @@ read_from=24n --at run_stop=29n``) gave -5.9 ppm/C at typ (2.4222 to
 to 2.4899 GHz), against the row's +0.2, -29.6 and +32.3. Read late the drift
 still holds 40 ppm/C at every corner, with 4.7 ppm/C to spare at slow.
 
-The times after enable at 64,64 from the same record are in
-doc/datasheet.rst (Enable, disable and the coarse hop): 9.1, 76.2 and
-53.8 ns to 40 ppm at typ, slow and fast, against 36.0, 49.2 and 33.0 ns
-before the kick's cancellation and 64.7, 95.3 and 59.4 ns at 0.8 mA. At typ
-the frequency is within 25 ppm from 15 ns on, so neither the PMOS gates'
-22 kohm bias nor the off plates set the settling there. At slow it starts
-857 ppm low and at fast 434 ppm high, and both return with a time constant
-near 25 ns, which follows the gate line's residual kick. The startup bench
-prints that residual as gate_late_mv (2.2 to 2.3 mV at typ, 7.0 to 8.1 mV at
-slow and fast). A MIM injects a charge that follows vdd, while the units
-give up one that follows their overdrive, so the two part at the corners.
-Enable also lifts the tank's common mode, which the coupling capacitors
-carry onto the PMOS gates. The keeper holds the tank's common mode near its
-running level while en is low (0.32 V at typ, operating point, against
-0.34 V running), so the lift is far smaller than the 0.4 V of 0.8 mA
-without it. The keeper holds the
-tank's common mode near its running level while en is low (0.32 V at typ,
-operating point, against 0.34 V running), so the lift is far smaller than
-the 0.4 V of 0.8 mA without it.
+The times after enable at 64,64 from the same record, each run from the
+start-up bench's 1 mV start, are in doc/datasheet.rst (Enable, disable and
+the coarse hop): 38.3, 80.8 and 50.9 ns to 40 ppm at typ, slow and fast.
+Read as 8-cycle means from those runs, the frequency 15 ns after enable is
+237 ppm low at typ and returns with a time constant near 14 ns, that of the
+PMOS gates' 22 kohm bias. At slow it is 1034 ppm low and at fast 255 ppm
+high, and both return with a time constant near 22 ns, nearer that of the
+gate line's residual kick (about 25 ns). The startup bench prints that
+residual as gate_late_mv (2.1 to 2.2 mV at typ, 7.0 mV at slow, 0 C and at
+fast, 70 C). A MIM injects a charge that follows vdd, while the units give up one
+that follows their overdrive, so the two part at the corners. The settling
+depends on the size of the start, because the start sets when the swing,
+and with it the PMOS gates' drop below pbias, arrives against the bias
+transients that enable sets going. At typ a start of 10 mV with no current
+in the inductor (``signoff sim signoff/haltank.toml startup --corner typ
+--at coarse=64 --at fine=64 --at startup_stop=120n --at max_step=1.5p --at
+temp=27 --at start=10m``) read 68 ppm high at 15 ns and came within 40 ppm
+after 32.1 ns. Enable also lifts the tank's common mode, which the coupling
+capacitors carry onto the PMOS gates. The keeper holds the tank's common
+mode near its running level while en is low (0.32 V at typ, operating
+point, against 0.34 V running), so the lift is far smaller than the 0.4 V of
+0.8 mA without it.
 
 Step halving
 ------------
@@ -295,9 +309,11 @@ doc/step_check.csv is the step-halving record of every oscillator bench at
 typ on the extracted array, written by ``make step-check`` with the earlier
 start (not rerun with the present one). Halving the maximum step from 1.5
 to 0.75 ps moved every frequency by 28 to 38 ppm, under the 50 ppm that the
-step must hold. Halving the start-up bench's 3 ps step to 1.5 ps left both
-start-up times unchanged (3.215 ns at 0 C, 3.680 ns at 70 C). Its CPU times
-were taken with seven to nine simulations sharing the 8 cores.
+step must hold. Its CPU times were taken with seven to nine simulations
+sharing the 8 cores. The start-up bench with its present 1 mV start was run
+again at half its step, ``signoff sim signoff/haltank.toml startup --corner
+typ --at max_step=1.5p``: 5.747 ns at 0 C and 9.817 ns at 70 C, against
+5.748 and 9.819 ns at 3 ps.
 
 Run cost
 --------

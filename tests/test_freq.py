@@ -6,7 +6,7 @@ import pytest
 
 from freq import (WaveformError, frequency, frequency_settle_time, leeson_dbc, level_settle_time, mean_step,
                   read_wrdata, resonance, running_capacitance, settle_time, steps_in_lsb,
-                  worst_steps)
+                  window_swing, worst_steps)
 from freq import rollover_steps
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -343,3 +343,18 @@ def test_level_step_in_final_window_fails():
     value[time > 1.95e-6] += 0.02
     with pytest.raises(WaveformError):
         level_settle_time(time, value, 5e-3, 10e-9, 1.9e-6)
+
+
+# SIZE OF A START
+
+def test_window_swing_reads_only_its_window():
+    time = np.arange(0, 4e-9, 1e-12)
+    value = np.where(time < 2e-9, 1e-3, 0.5) * np.sin(2 * math.pi * 2.5e9 * time)
+    assert window_swing(time, value, 1.2e-9, 1.6e-9) == pytest.approx(2e-3, rel=1e-4)
+    assert window_swing(time, value, 2e-9, 3e-9) == pytest.approx(1.0, rel=1e-4)
+
+
+def test_window_swing_of_an_empty_window_fails():
+    time = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(WaveformError, match="fewer than two samples"):
+        window_swing(time, np.zeros_like(time), 2e-9, 3e-9)

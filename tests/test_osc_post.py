@@ -55,6 +55,9 @@ def test_wake_time_is_the_slowest_node(tmp_path, monkeypatch, capsys, slow_node)
     assert values["pbias_ns"] == pytest.approx(10e-9 * math.log(0.3 / 5e-3) * 1e9, rel=5e-3)
     assert values["standby_ua"] == pytest.approx(148, rel=1e-6)
     assert 0 < values["start_ns"] < 2
+    # the first cycle after en: an amplitude of 0.5 mV at en that grows by exp(1 / (2.4 GHz * 0.25 ns))
+    # within the cycle, so a swing between 1 mV and twice the end amplitude, whatever the phase
+    assert 1.0 < values["start_mvpp"] < 2 * 0.5 * math.exp(1 / (2.4e9 * 0.25e-9))
 
 
 def test_wake_without_a_node_fails(tmp_path, monkeypatch):
@@ -73,3 +76,43 @@ def test_wake_without_enable_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(WaveformError):
         osc_post.wake()
+
+
+def startup_columns(start=1e-3, enabled=1e-9, freq=2.3e9, stop=18e-9):
+    """A start-up record: the tank steps to start over the 20 ps before en rises, then rings
+    from there with an envelope that grows with a 1 ns time constant up to 0.3 V."""
+    time = np.arange(0, stop, 2e-12)
+    since = time - enabled
+    envelope = np.minimum(start * np.exp(np.clip(since, 0, None) / 1e-9), 0.3)
+    step = start * np.clip((since + 20e-12) / 20e-12, 0, 1)
+    vd = np.where(since < 0, step, envelope * np.cos(2 * math.pi * freq * since))
+    return {"time": time, "vd": vd, "enable": np.where(since < 0, 0.0, 1.2)}
+
+
+def write_columns(path, columns):
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*(columns[name] for name in names)):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def test_startup_prints_the_size_of_its_start(tmp_path, monkeypatch, capsys):
+    write_columns(tmp_path / "osc.txt", startup_columns())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    osc_post.startup()
+    values = figures(capsys.readouterr().out)
+    # the step from 0 to 1 mV lies within the last cycle before en rises
+    assert values["start_mvpp"] == pytest.approx(1.0, rel=1e-3)
+    # 0.25 V of amplitude after 1 ns * ln(250) = 5.5 ns, to within a cycle
+    assert values["time_ns"] == pytest.approx(5.5, abs=0.45)
+
+
+def test_startup_from_a_ringing_tank_prints_its_swing(tmp_path, monkeypatch, capsys):
+    columns = startup_columns()
+    before = columns["time"] < 1e-9
+    columns["vd"] = np.where(before, 5e-3 * np.cos(2 * math.pi * 2.3e9 * columns["time"]), columns["vd"])
+    write_columns(tmp_path / "osc.txt", columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    osc_post.startup()
+    assert figures(capsys.readouterr().out)["start_mvpp"] == pytest.approx(10.0, rel=1e-3)

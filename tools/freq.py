@@ -121,6 +121,16 @@ def cycle_swings(time, value):
     return starts, np.array(swings)
 
 
+def window_swing(time, value, begin, end):
+    """Peak-to-peak value over begin to end."""
+    time = np.asarray(time, dtype=float)
+    inside = (time >= begin) & (time <= end)
+    if np.count_nonzero(inside) < 2:
+        raise WaveformError(f"fewer than two samples from {begin:g} to {end:g} s")
+    segment = np.asarray(value, dtype=float)[inside]
+    return segment.max() - segment.min()
+
+
 def settle_time(time, value, swing, after, min_cycles=10):
     """First cycle start after which every cycle holds at least swing peak to peak."""
     starts, swings = cycle_swings(np.asarray(time), np.asarray(value))

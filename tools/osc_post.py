@@ -4,10 +4,11 @@ import sys
 import numpy as np
 
 from freq import (BOLTZMANN, WaveformError, frequency, leeson_dbc, level_settle_time, mean_step,
-                  read_wrdata, resonance, running_capacitance, settle_time, time_mean)
+                  read_wrdata, resonance, running_capacitance, settle_time, time_mean, window_swing)
 
 FINE_CODES = 127
 STARTUP_SWING = 0.5     # V peak to peak, differential
+RUNNING_CYCLES = 5      # whole cycles that give the running period
 NOISE_OFFSET = 1e6      # Hz
 INDUCTOR_LOSS = ["onoise_r.xinductor.r1", "onoise_r.xinductor.r2"]
 TANK_BLOCKS = ["padding", "coarse", "fine", "core", "buffers"]
@@ -56,7 +57,14 @@ def startup():
     time = wave["time"]
     enable = time[wave["enable"] >= 0.5 * wave["enable"].max()][0]
     delay = settle_time(time, wave["vd"], STARTUP_SWING, after=enable)
+    period = running_period(time, wave["vd"], enable + delay)
+    print(f"start_mvpp = {window_swing(time, wave['vd'], enable - period, enable) * 1e3:.3f}")
     print(f"time_ns = {delay * 1e9:.3f}")
+
+
+def running_period(time, vd, started):
+    """The tank's period once it holds its swing, for the cycle that sizes the start."""
+    return 1 / frequency(time, vd, start=started, min_cycles=RUNNING_CYCLES)
 
 
 def edge(time, value, rising):
@@ -94,6 +102,8 @@ def wake():
     current = time_mean(time[window], wave["supply"][window])
     print(f"standby_ua = {current * 1e6:.3f}")
     start = settle_time(time, wave["vd"], STARTUP_SWING, after=enabled)
+    period = running_period(time, wave["vd"], enabled + start)
+    print(f"start_mvpp = {window_swing(time, wave['vd'], enabled, enabled + period) * 1e3:.3f}")
     print(f"start_ns = {start * 1e9:.3f}")
 
 

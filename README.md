@@ -71,7 +71,7 @@ The table comes from one `signoff run signoff/haltank.toml` over typ (tt, 1.2 V,
 | rollover step, smallest (20 mismatch samples a corner) | at least 0.5 LSB | 0.771 LSB | 0.762 LSB, fast | fine_dnl | extracted |
 | rollover step, largest (20 mismatch samples a corner) | at most 1.5 LSB | 1.251 LSB | 1.264 LSB, fast | fine_dnl | extracted |
 | fine full scale over largest coarse step | at least 2 | 2.59 | 2.30, slow | span | extracted |
-| start-up to 0.5 Vpp, all caps on | at most 40 ns | 3.7 ns (0 C), 7.8 ns (70 C) | 10.4 ns, slow 70 C | startup | extracted |
+| start-up to 0.5 Vpp, all caps on | at most 40 ns | 5.7 ns (0 C), 9.8 ns (70 C) | 12.9 ns, slow 70 C | startup | extracted |
 | power at 64,64 | at most 4.6 mW | 1.17 mW | | lo | extracted |
 | LO swing at the driver input | at least 95 % of vdd | 103 % | | lo | extracted |
 | LO swing at the driver input, every corner | at least 90 % of vdd | 103 % | 100 %, fast | lo | extracted |
