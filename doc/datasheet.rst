@@ -104,7 +104,7 @@ pin, which is what the figures in this datasheet were verified with.
    * - amp0..amp2
      - in
      - 1.2 V logic
-     - 0 to 7
+     - 0 to 7. Code 0 fails to start at slow, 70 C, with every cap on.
      - tail current (4 + amp) x 62.5 uA, default code 4 (0.5 mA)
      - static levels through 1 kohm
    * - coarse0..coarse6
@@ -137,7 +137,8 @@ pin, which is what the figures in this datasheet were verified with.
      - the LO driver copy of benches/lo_load.sp, a 2/4 um inverter into
        20 fF, on vdd_drv at the corner's supply
 
-Codes may change while the LO runs.
+Codes may change while the LO runs, but a coarse hop can drop half-cycles
+at lo_p and lo_n.
 
 Modes
 -----
@@ -195,10 +196,26 @@ Operating range
    * - amplitude code amp[2:0]
      - 0 to 7
      - default 4 (0.5 mA), the edge of current limiting. Every figure here
-       is at code 4.
+       is at code 4. Code 0 fails to start at slow, 70 C, with every cap on:
+       in ``signoff sim signoff/haltank.toml startup --corner slow --at
+       amp=0 --at temp=70`` (extracted) the 1 mV start decays and the tank
+       never reaches 0.5 Vpp.
    * - coarse, fine
      - 0 to 127 each
      -
+
+The frequency at fixed codes falls as vdd rises. The lo bench at 64,64 gave
+2.363723 GHz at the slow corner (ss, 1.08 V, 0 C, wcs) and 2.35527 GHz at
+the same process, temperature and passives at 1.32 V, and 2.489460 GHz at
+the fast corner (ff, 1.32 V, 70 C, bcs) against 2.49632 GHz at 1.08 V:
+-14,900 and -11,450 ppm per volt, about -1.1 to -1.5 % per volt. Holding a
+channel within 40 ppm therefore needs vdd held to about 3 mV (2.7 to
+3.5 mV) between tracking corrections. The corners are from ``signoff run
+signoff/haltank.toml`` and the 1.32 and 1.08 V runs from ``make crossed``
+(doc/crossed_corners.csv, crossings ss_wcs_cold_high and ff_bcs_hot_low, run
+before the sleep switches), both extracted. The frequency also follows iref
+through the tail current, so the reference must be held as steady; that
+pulling has not been measured.
 
 signoff runs every row at three corners, each tying process, supply,
 temperature and passives together:
@@ -389,7 +406,7 @@ typ, extracted:
    * - from the hop until f holds within 40 ppm
      - 30.6 ns
      -
-   * - largest half-period change between neighbours
+   * - largest half-period change between neighbours, tank (tp - tn)
      - 4.25 %, over 460 half-cycles
      - at most 10 %
    * - off plates of bits 0 to 5 within 10 mV of 0.672 V
@@ -403,11 +420,13 @@ typ, extracted:
 
    The coarse hop 63,110 to 64,60 at typ. ``make hop``, extracted.
 
-The LO keeps running through the hop with no missing or runt half-cycle. A
-fine step here is the model's own at the landing code, 71.1 kHz. After the
-excursion the frequency dips to 272 ppm below its final value and returns
-over some 25 ns, as the PMOS gates recover through their 22 kohm bias from
-the hop's lift of the tank common mode.
+The tank keeps running through the hop with no missing or runt half-cycle
+(half periods of tp - tn). At lo_p the hop distorts half-cycles at typ and
+drops half-cycles at slow, so a coarse hop belongs where the receiver does
+not need the LO. A fine step here is the model's own at the landing code,
+71.1 kHz. After the excursion the frequency dips to 272 ppm below its final
+value and returns over some 25 ns, as the PMOS gates recover through their
+22 kohm bias from the hop's lift of the tank common mode.
 
 Code search
 -----------
@@ -690,7 +709,7 @@ not the temperature. When fine reaches an end, firmware hops:
    down), or coarse minus one when fine has reached 0 (it must still speed
    up), with fine_in at the landing code (about 50 codes back from the end
    at coarse 64, or the model's landing code). In the hop record (63 to 64 at
-   typ) the LO kept running, landed 0.27 fine steps from where it started
+   typ) the tank kept running, landed 0.27 fine steps from where it started
    and held 40 ppm 30.6 ns later.
 2. Start a fine-only search with the channel's target when the LO is free.
    It keeps coarse and searches fine from 64, 8 windows or 4.1 ms, and the

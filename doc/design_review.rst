@@ -19,10 +19,10 @@ again as an integrator meets it: the netlists, the lo and startup waveforms
 at slow, the noise runs, the search RTL against further cases and the
 flow's reports. Every case of that reading was seen in a run or read in a
 file, and gave cases D1 to D6; a later reading of the start-up waveforms
-gave D7. The work beyond the specification was then read against the
-landed netlists and RTL by hand calculation, which gave
-cases N1 to N5. Cases marked as later work are not covered yet, and the last
-column names the run that will cover them.
+gave D7, and of the datasheet against runs D8. The work beyond the
+specification was then read against the landed netlists and RTL by hand
+calculation, which gave cases N1 to N5. Cases marked as later work are not
+covered yet, and the last column names the run that will cover them.
 
 .. list-table::
    :header-rows: 1
@@ -372,6 +372,12 @@ column names the run that will cover them.
        inductor; the wake seed stayed on.
      - 1 mV from a 20 ps pulse scaled to the tank.
      - start_mvpp of both benches, every corner.
+   * - D8
+     - labelling
+     - The documents gave amp 0 to 7, a hop with no missing half-cycle at
+       the outputs, and no supply pushing.
+     - Code 0 and the outputs' hop written as failing; pushing given.
+     - Datasheet Operating range and coarse hop.
    * - N1
      - serious
      - CI time with the coarse bank drawn. Magic extracts every unit and

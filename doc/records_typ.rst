@@ -70,8 +70,10 @@ at typ (0.92 %) times the 50 codes moved.
 The figures of ``make hop``, that is ``signoff sim signoff/haltank.toml hop
 --corner typ --at fine_after=60`` (extracted fine array, other blocks
 schematic), are in the hop table of doc/datasheet.rst (Enable, disable and
-the coarse hop). The LO keeps running through the hop, with no missing or
-runt half-cycle, and lands 0.27 fine steps from the frequency before it.
+the coarse hop). The tank keeps running through the hop, with no missing or
+runt half-cycle of tp - tn, and lands 0.27 fine steps from the frequency
+before it. The buffered outputs do not: at lo_p the hop distorts
+half-cycles at typ and drops half-cycles at slow (doc/datasheet.rst).
 
 The seven coarse pins cross mid-level within 0.1 ps of each other, yet the
 frequency rises by up to 1.07 % over the next cycles and comes back within

@@ -206,7 +206,7 @@ def analyse(wave, fine_step=FINE_STEP, step_error=STEP_ERROR):
     landing = landing_steps(before, after, fine_step)
     limit = landing_limit(codes_moved, step_error)
 
-    # the LO keeps running
+    # the tank keeps running: half periods of tp - tn, not of the buffered outputs
     starts, lengths = half_periods(time, vd)
     spread, pair = neighbour_spread(lengths)
     near = (starts >= hop - 2e-9) & (starts <= hop + 10e-9)

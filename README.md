@@ -43,13 +43,13 @@ lo_div16 comes from the receiver's divider. A prescaler inside the IP is later w
 | pd | in | 1 puts the IP to sleep and overrides en. Every bias branch is off and the iref pin is open. |
 | en | in | with pd low, 1 runs the core and the buffers and 0 is standby |
 | iref | in | 50 uA reference, sunk from the tail's diode. It may stop in sleep. |
-| amp0..amp2 | in | tail current (4 + amp) x 62.5 uA, default code 4 (0.5 mA) |
+| amp0..amp2 | in | tail current (4 + amp) x 62.5 uA, default code 4 (0.5 mA). Code 0 fails to start at slow, 70 C, with every cap on. |
 | coarse0..coarse6 | in | binary. A 1 switches capacitance in, so a higher code is a lower frequency. |
 | fine0..fine6 | in | fine3..fine6 select 0 to 15 segments of 8 units, fine0..fine2 the binary units |
 | tp, tn | analog | tank nodes, to the external inductor (6 nH differential, Q = 10 at 2.4 GHz) |
 | lo_p, lo_n | out | buffered LO, rail to rail into the LO driver input |
 
-Codes may change while the LO runs, and every code and amp pin may sit at either level in sleep.
+Codes may change while the LO runs, but a coarse hop can drop half-cycles at lo_p and lo_n. Every code and amp pin may sit at either level in sleep.
 
 | pd | en | mode | what runs |
 |---|---|---|---|
