@@ -287,12 +287,12 @@ Read as 8-cycle means from those runs, the frequency 15 ns after enable is
 PMOS gates' 22 kohm bias. At slow it is 1034 ppm low and at fast 255 ppm
 high, and both return with a time constant near 22 ns, nearer that of the
 gate line's residual kick (about 25 ns). The startup bench prints that
-residual as gate_late_mv (2.1 to 2.2 mV at typ, 7.0 mV at slow, 0 C and at
-fast, 70 C). A MIM injects a charge that follows vdd, while the units give up one
-that follows their overdrive, so the two part at the corners. The settling
-depends on the size of the start, because the start sets when the swing,
-and with it the PMOS gates' drop below pbias, arrives against the bias
-transients that enable sets going. At typ a start of 10 mV with no current
+residual as gate_late_mv (2.1 to 2.2 mV at typ, 7.0 mV at slow, 0 C and
+at fast, 70 C). A MIM injects a charge that follows vdd, while the units
+give up one that follows their overdrive, so the two part at the corners.
+The settling depends on the size of the start, because the start sets when
+the swing, and with it the PMOS gates' drop below pbias, arrives against the
+bias transients that enable sets going. At typ a start of 10 mV with no current
 in the inductor (``signoff sim signoff/haltank.toml startup --corner typ
 --at coarse=64 --at fine=64 --at startup_stop=120n --at max_step=1.5p --at
 temp=27 --at start=10m``) read 68 ppm high at 15 ns and came within 40 ppm

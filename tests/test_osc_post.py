@@ -30,12 +30,17 @@ def wake_columns(slow_node, tau_slow=60e-9, tau=10e-9):
     return columns
 
 
-def write_wake(folder, columns):
+def write_columns(path, columns):
+    """A wrdata file with a header of vector names, as the benches write them."""
     names = list(columns)
-    with open(folder / "wake.txt", "w") as handle:
+    with open(path, "w") as handle:
         handle.write(" ".join(names) + "\n")
         for row in zip(*(columns[name] for name in names)):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def write_wake(folder, columns):
+    write_columns(folder / "wake.txt", columns)
 
 
 def figures(text):
@@ -87,14 +92,6 @@ def startup_columns(start=1e-3, enabled=1e-9, freq=2.3e9, stop=18e-9):
     step = start * np.clip((since + 20e-12) / 20e-12, 0, 1)
     vd = np.where(since < 0, step, envelope * np.cos(2 * math.pi * freq * since))
     return {"time": time, "vd": vd, "enable": np.where(since < 0, 0.0, 1.2)}
-
-
-def write_columns(path, columns):
-    names = list(columns)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in zip(*(columns[name] for name in names)):
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
 def test_startup_prints_the_size_of_its_start(tmp_path, monkeypatch, capsys):
